@@ -7,10 +7,15 @@ export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := bias comparator bpswitch topswitch cdac
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
+COSIM := build/cosim/sar_logic_cosim.so
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists clean
+.PHONY: all build netlists cosim convert test pending clean
 
-all: netlists
+# Main job: convert the five levels at typical
+all: convert
+
+build: netlists cosim
 
 # Netlist each leaf schematic
 netlists: $(NETLISTS)
@@ -21,6 +26,32 @@ build/xschem/%.spice: cells/%.sch
 	@HOME=$(CURDIR)/build/xschem-home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set undo_type memory' -o $(CURDIR)/build/xschem $< > build/xschem/$*.log 2>&1
 	@test -s $@ || { cat build/xschem/$*.log; echo "no netlist for $*"; exit 1; }
+
+# Build the SAR logic for d_cosim
+cosim: $(COSIM)
+
+$(COSIM): rtl/sar_logic_cosim.v rtl/sar_logic.sv
+	@rm -rf build/cosim && mkdir -p build/cosim
+	@echo "building $@ with Verilator"
+	@cd build/cosim && ngspice -b vlnggen ../../rtl/sar_logic_cosim.v ../../rtl/sar_logic.sv > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
+	@test -s $@ || { cat build/cosim/vlnggen.log; echo "no shared library built"; exit 1; }
+
+# Run the convert bench at typical
+convert: build
+	signoff sim signoff/huesar8.toml convert --corner tt | tee build/convert_tt.log
+	@grep -E '^ *(code|err_lsb|first_err_lsb) ' build/convert_tt.log || grep -E 'code|err_lsb' build/convert_tt.log
+
+# Sign off every configuration and print the open items
+test: build
+	@status=0; for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; \
+	$(MAKE) --no-print-directory pending; exit $$status
+
+pending:
+	@echo "== open items (signoff/pending)"
+	@cat signoff/pending
 
 clean:
 	rm -rf build
