@@ -1,0 +1,115 @@
+# huesar8
+
+huesar8 is an 8-bit, 200 kS/s successive-approximation ADC on IHP SG13G2. It is hard IP for the
+housekeeping channel of a power-management chip: it wakes, converts a scaled rail or the die
+temperature voltage over 0 to 0.9 V, and sleeps again. It runs from 1.08 to 1.32 V over -40 to
+125 C, from a 0.9 V reference, a 0.45 V common mode and a 2 MHz clock.
+
+The input is sampled onto the MSB side of a split capacitor DAC while both top plates are held
+at VCM. The DAC then steps through the trial codes and a clocked comparator compares the
+MSB-side top plate (TOP) with VCM. The two 4-bit arrays are joined by a bridge capacitor, and its
+value, together with the parasitic on the LSB-side top plate (TOPL), sets the weight of the LSB
+array and so the DNL at every 16-code boundary. Every analog device is an sg13_lv device of the
+PDK. The SAR logic is SystemVerilog and runs inside the transistor testbenches through
+ngspice's d_cosim with Verilator.
+
+```
+        VREF   VIN (1 kOhm source)                          VCM
+          |     |                                            |
+   +------v-----v-----+  B7..B4, BS  +-----------+ TOP  +----v-------+
+   | bpswitch x5      |------------->| cdac      |----->| topswitch  |
+   | (sample VIN)     |              | MSB 8421+S|      +------------+
+   +------------------+              | bridge Cb | TOPL +------------+
+   | bpswitch x4      |  B3..B0      | LSB 8421+T|----->| topswitch  |
+   | (SMP tied low)   |------------->|           |      +------------+
+   +---^--------^-----+              +-----+-----+
+       | D7..D0 | SMP                      | TOP
+   +---+--------+-----+              +-----v-------+
+   | sar_logic        |<----COMP-----| comparator  |<---- VCM
+   | (d_cosim)        |-----CLKC---->| preamp +    |
+   +--^-----^------+--+              | StrongARM   |<-- VBN --+------+
+      |     |      | DOUT[7:0], DONE +-------------+          | bias |<-- EN
+     CLK    EN
+```
+
+## Results
+
+Every figure below is from the schematic netlists with junction areas and estimated wire loads,
+simulated in ngspice by `signoff sim signoff/huesar8.toml BENCH --corner CORNER` on the circuits of
+commit a443639 (no mismatch unless stated). The model, the logic bench, the logic flow and the
+drawn DAC are not built yet, so no figure comes from the model or an extracted layout.
+
+| Figure | Limit | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| Error on 0.05 to 0.85 V | +-2 LSB | 0 | -1 (0.45 V) | 0 | convert |
+| Error of the conversion 1 us after EN | +-2 LSB | 0 | 0 | 0 | convert |
+| Analog power at 200 kS/s | 60 uW at tt | 10.5 uW | 5.7 uW | 20.7 uW | convert |
+| Reference settling after EN | 1 us | 0.27 us | 0.25 us | 0.30 us | startup |
+| Power-down current | 100 nA at tt | 7.6 nA | 0.58 nA | 1032 nA | powerdown |
+| Input offset, 20 mismatch samples | +-20 mV at tt | -4.1 to 4.8 mV (sigma 2.7 mV) | | | offset |
+
+The codes at tt for 0.25, 0.45, 0.05, 0.85, 0.25 and 0.65 V are 71, 128, 14, 241, 71 and 184,
+each equal to floor(256 VIN / VREF). The power-down stretch goal of 1 uA at ff_hot is missed by
+3%. The design review (doc/design_review.rst) lists the block figures, and signoff/pending lists
+every row that is not met or not built yet.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| VDDA | supply | analog supply, 1.08 to 1.32 V |
+| VDDD | supply | logic supply, same range as VDDA |
+| VSS | supply | ground |
+| VIN | input | 0 to 0.9 V, through up to 1 kOhm |
+| VREF | input | 0.9 V reference |
+| VCM | input | 0.45 V common mode |
+| CLK | input | 2 MHz clock, 50% duty |
+| EN | input | high releases power-down, asynchronous |
+| DOUT[7:0] | output | result of the last conversion |
+| DONE | output | high for one cycle when DOUT changes |
+
+## Using the converter
+
+A conversion takes ten clock cycles. The first sampling cycle starts at the second rising CLK edge
+after EN rises. VIN is tracked from the rising edge that starts a conversion (R0) and the sample
+is taken at the falling edge of the second cycle (F1), 750 ns later. The bottom plates stay on
+VIN until the next rising edge (R2), 250 ns after the sample.
+
+Hold VIN within 0.1 V of its sampled value from F1 until R2, and switch an input multiplexer only
+after R2. The top plate floats from F1, so a larger step moves TOP with it. A fall of 0.8 V drives
+TOP below ground, and the top switches then leak charge from VCM into the held sample (the
+inputstep testbench shows both cases: a 0.1 V fall moves the sample by less than 0.01 LSB, and
+a 0.8 V fall by 18 LSB at ff_hot). The result of a conversion appears on DOUT with a
+one-cycle DONE pulse at the R0 that starts the next one.
+
+When EN falls, the logic resets at once. Both top plates are then held at VCM, every bottom plate
+is grounded, the comparator rests in reset and the reference is off. The clock may keep running
+in power-down.
+
+## Building and testing
+
+You need the IHP SG13G2 PDK under PDK_ROOT (default /opt/pdk), ngspice 45 with d_cosim and
+vlnggen, Verilator, xschem, GNU make and the sign-off command `signoff`, which judges every
+figure against the specification's limits. Only a run whose last line is SIGNOFF PASS is signed
+off. The other verdicts (OPEN, PARTIAL, FAIL) are not.
+
+```
+make        # netlist the cells, build the logic and convert the five levels at tt
+make test   # signoff run on every configuration in signoff/, then the open items
+```
+
+`make` prints the five codes of the typical corner. `make test` runs `signoff run` on
+signoff/huesar8.toml, which includes the locked limits signoff/huesar8.limits.toml, and then
+prints signoff/pending. .ci/run builds everything from a clean clone and runs `make test`.
+
+## Files
+
+| Path | Contents |
+|---|---|
+| cells/ | leaf schematics (xschem) and the short scripts that write them |
+| spice/ | upper levels, huesar8_core (analog) and huesar8 (with the logic) |
+| rtl/ | SAR logic and its d_cosim wrapper |
+| benches/ | ngspice testbenches |
+| signoff/ | sign-off configuration, locked limits and open items |
+| tests/faults/ | planted faults, each a patch |
+| doc/ | design review and design notes |
