@@ -49,3 +49,47 @@ Noise estimate at the balanced latch point
    Taken with CLKC high and balanced inputs, the latch input pair sits in deep triode and the
    estimate read about 1 mV. The testbench now holds the pair drains near the supply through
    noiseless resistors in a copy of the comparator, as at the start of a decision.
+
+Start by charge sharing instead of the start-up branch
+   The first bias opened its K branch in power-down with a PMOS switch between VBP and the
+   K-branch drains. That node fell to 0 V, and when EN rose it shared charge with VBP and started
+   the loop without the start-up branch, so the planted open start-up branch passed at ff_hot.
+   The switch was replaced by an NMOS in series with the resistor, and every loop node now rests
+   at its off level in power-down. The start at tt went from 0.175 us to 0.27 us because the
+   start-up branch now does all of it. At ff_hot the K branch still leaks about 150 nA with VBN
+   at 0 V, which starts the open loop in 0.54 us, so the planted fault stays undetected there.
+
+Top and bottom-plate switches
+-----------------------------
+
+Top switch stuck near VCM at ss_cold
+   A short NMOS has almost no overdrive with its gate at 1.08 V and its source at VCM. Recovery
+   from the kick of up to 1.2 V at sampling took 0.6 to 0.9 us. A minimum PMOS in parallel now
+   pulls TOP down from above VCM, and the NMOS is sized for current at ss_cold.
+
+Long-channel top switch leaked at ff_hot
+   A long channel lowers the threshold and fixes ss_cold, but at ff_hot it leaks 2 to 9 nA per um,
+   10 to 30 times the droop budget. Two short NMOS in series gave the best ratio of ss_cold
+   conductance to ff_hot leakage. The droop at ff_hot is still 0.81 LSB against 0.25 LSB.
+
+Charge trapped in a long stack
+   With six NMOS in series the inner nodes kept their channel charge when SMPT fell, went to
+   about -0.13 V and drained TOP slowly (-0.12 LSB at tt). The stack was cut to two devices.
+
+Bridge trim
+   A bridge of 5.81 um square gave +0.11 LSB at the 16-code boundaries with the wire estimates
+   in place. 5.83 um gives +0.03 LSB (sampling testbench).
+
+Whole converter
+---------------
+
+DC operating point of the whole converter
+   The operating point of the converter fails to converge (every node reads NaN), while each
+   block bench converges. Removing the cdac makes it converge, so the floating top plates are
+   the likely cause. The whole-converter testbenches start from zero with ``uic``, which is a
+   power-on from discharged nodes, and the reference starts through its start-up branch.
+
+Measurements printed as figures
+   Each ``meas`` prints a line of the form name = value, which the sign-off reads as a figure.
+   The block testbenches take their figures from vectors. The converter testbenches still print
+   their measurements this way, and those extra figures have no row.
