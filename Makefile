@@ -38,8 +38,8 @@ $(COSIM): rtl/sar_logic_cosim.v rtl/sar_logic.sv
 
 # Run the convert bench at typical
 convert: build
-	signoff sim signoff/huesar8.toml convert --corner tt | tee build/convert_tt.log
-	@grep -E '^ *(code|err_lsb|first_err_lsb) ' build/convert_tt.log || grep -E 'code|err_lsb' build/convert_tt.log
+	signoff sim signoff/huesar8.toml convert --corner tt
+	@grep -E '^conversion [0-9]' build/signoff/huesar8.sim.convert/spec/convert/tt/run.log || { echo "no codes in the convert log"; exit 1; }
 
 # Sign off every configuration and print the open items
 test: build
