@@ -53,6 +53,22 @@ each equal to floor(256 VIN / VREF). The power-down stretch goal of 1 uA at ff_h
 3%. The design review (doc/design_review.rst) lists the block figures, and signoff/pending lists
 every row that is not met or not built yet.
 
+## Building and testing
+
+You need the IHP SG13G2 PDK under PDK_ROOT (default /opt/pdk), ngspice 45 with d_cosim and
+vlnggen, Verilator, xschem, GNU make and the sign-off command `signoff`, which judges every
+figure against the specification's limits. Only a run whose last line is SIGNOFF PASS is signed
+off. The other verdicts (OPEN, PARTIAL, FAIL) are not.
+
+```
+make        # netlist the cells, build the logic and convert the five levels at tt
+make test   # signoff run on every configuration in signoff/, then the open items
+```
+
+`make` prints the five codes of the typical corner. `make test` runs `signoff run` on
+signoff/huesar8.toml, which includes the locked limits signoff/huesar8.limits.toml, and then
+prints signoff/pending. .ci/run builds everything from a clean clone and runs `make test`.
+
 ## Ports
 
 | Port | Direction | Description |
@@ -85,22 +101,6 @@ one-cycle DONE pulse at the R0 that starts the next one.
 When EN falls, the logic resets at once. Both top plates are then held at VCM, every bottom plate
 is grounded, the comparator rests in reset and the reference is off. The clock may keep running
 in power-down.
-
-## Building and testing
-
-You need the IHP SG13G2 PDK under PDK_ROOT (default /opt/pdk), ngspice 45 with d_cosim and
-vlnggen, Verilator, xschem, GNU make and the sign-off command `signoff`, which judges every
-figure against the specification's limits. Only a run whose last line is SIGNOFF PASS is signed
-off. The other verdicts (OPEN, PARTIAL, FAIL) are not.
-
-```
-make        # netlist the cells, build the logic and convert the five levels at tt
-make test   # signoff run on every configuration in signoff/, then the open items
-```
-
-`make` prints the five codes of the typical corner. `make test` runs `signoff run` on
-signoff/huesar8.toml, which includes the locked limits signoff/huesar8.limits.toml, and then
-prints signoff/pending. .ci/run builds everything from a clean clone and runs `make test`.
 
 ## Files
 
