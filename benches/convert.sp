@@ -61,7 +61,7 @@ let index = 0
 while index < 6
   let tread = 7.3e-6 + 5e-6 * index
   let result = -1
-  meas tran result find code at=$&tread
+  meas tran result find code at=$&tread > /dev/null
   if result < 0
     echo "error: no output word at $&tread s"
     quit 1
@@ -87,15 +87,15 @@ while index < 6
 end
 
 * average analog power over the five levels; the sources are constant, so P = -V avg(I)
-meas tran ivdda avg i(vdda) from=7u to=32u
-meas tran ivref avg i(vrefsrc) from=7u to=32u
-meas tran ivcm avg i(vcmsrc) from=7u to=32u
+meas tran ivdda avg i(vdda) from=7u to=32u > /dev/null
+meas tran ivref avg i(vrefsrc) from=7u to=32u > /dev/null
+meas tran ivcm avg i(vcmsrc) from=7u to=32u > /dev/null
 let power_uw = -1e6 * (v(vdda)[0] * ivdda + v(vref_src)[0] * ivref + v(vcm_src)[0] * ivcm)
 echo "power_uw = $&power_uw"
 
 * lowest plate voltages during conversions
-meas tran top_low min v(xdut.xcore.top) from=2u to=32u
-meas tran topl_low min v(xdut.xcore.topl) from=2u to=32u
+meas tran top_low min v(xdut.xcore.top) from=2u to=32u > /dev/null
+meas tran topl_low min v(xdut.xcore.topl) from=2u to=32u > /dev/null
 echo "top_min_v = $&top_low"
 echo "topl_min_v = $&topl_low"
 .endc

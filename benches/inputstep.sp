@@ -65,7 +65,7 @@ while case < 4
   reset
   tran 2n 1.75u 0 2n uic
   let level = -10
-  meas tran level find v(xcore.top) at=1.74u
+  meas tran level find v(xcore.top) at=1.74u > /dev/null
   if level < -5
     echo "error: no top-plate level in case $&case"
     quit 1

@@ -55,7 +55,7 @@ while step < 11
   reset
   tran 2n 2u 0 2n uic
   let decision = -1
-  meas tran decision find v(comp) at=1.99u
+  meas tran decision find v(comp) at=1.99u > /dev/null
   if decision < 0
     echo "error: no decision at step $&step"
     quit 1

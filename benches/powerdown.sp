@@ -34,15 +34,15 @@ save vdda vref_src vcm_src xdut.xcore.top xdut.xcore.topl vdda#branch vrefsrc#br
 tran 2n 9.6u 0 2n uic
 
 * current over the last 2 us of 5 us in power-down, each source taken by magnitude
-meas tran ivdda avg i(vdda) from=7.6u to=9.6u
-meas tran ivref avg i(vrefsrc) from=7.6u to=9.6u
-meas tran ivcm avg i(vcmsrc) from=7.6u to=9.6u
+meas tran ivdda avg i(vdda) from=7.6u to=9.6u > /dev/null
+meas tran ivref avg i(vrefsrc) from=7.6u to=9.6u > /dev/null
+meas tran ivcm avg i(vcmsrc) from=7.6u to=9.6u > /dev/null
 let current_na = 1e9 * (abs(ivdda) + abs(ivref) + abs(ivcm))
 echo "current_na = $&current_na"
 
 * plates after EN falls
-meas tran top_low min v(xdut.xcore.top) from=4.6u to=9.6u
-meas tran topl_low min v(xdut.xcore.topl) from=4.6u to=9.6u
+meas tran top_low min v(xdut.xcore.top) from=4.6u to=9.6u > /dev/null
+meas tran topl_low min v(xdut.xcore.topl) from=4.6u to=9.6u > /dev/null
 echo "top_min_v = $&top_low"
 echo "topl_min_v = $&topl_low"
 .endc

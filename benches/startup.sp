@@ -1,5 +1,6 @@
 * bias start-up testbench
 .include build/xschem/bias.spice
+.include build/xschem/comparator.spice
 
 * supplies
 vdd vdd 0 {vdd}
@@ -11,17 +12,10 @@ ren en_src en 50
 
 xbias vdd_bias 0 en vbn bias
 
-* comparator tail stand-in: ten separate unit gates until the comparator cell exists
-xtail1 vdd vbn 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
-xtail2 vdd vbn 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
-xtail3 vdd vbn 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
-xtail4 vdd vbn 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
-xtail5 vdd vbn 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
-xtail6 vdd vbn 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
-xtail7 vdd vbn 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
-xtail8 vdd vbn 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
-xtail9 vdd vbn 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
-xtail10 vdd vbn 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
+* comparator as the load on VBN, at rest in reset as before the first decision
+vcm vcm 0 {vcm}
+xcomp vdd 0 vcm vcm 0 vbn out comparator
+xout outb out vdd 0 sg13g2_buf_2
 
 * sense unit
 vsense vdd sense 0

@@ -91,5 +91,5 @@ DC operating point of the whole converter
 
 Measurements printed as figures
    Each ``meas`` prints a line of the form name = value, which the sign-off reads as a figure.
-   The block testbenches take their figures from vectors. The converter testbenches still print
-   their measurements this way, and those extra figures have no row.
+   Every testbench now sends the output of ``meas`` to /dev/null and prints its figures with
+   ``echo`` alone.
