@@ -55,9 +55,11 @@ Start by charge sharing instead of the start-up branch
    K-branch drains. That node fell to 0 V, and when EN rose it shared charge with VBP and started
    the loop without the start-up branch, so the planted open start-up branch passed at ff_hot.
    The switch was replaced by an NMOS in series with the resistor, and every loop node now rests
-   at its off level in power-down. The start at tt went from 0.175 us to 0.27 us because the
-   start-up branch now does all of it. At ff_hot the K branch still leaks about 150 nA with VBN
-   at 0 V, which starts the open loop in 0.54 us, so the planted fault stays undetected there.
+   at its off level in power-down. The start at tt went from 0.175 us to 0.27 us (startup
+   testbench, then loaded by ten stand-in tail gates) because the start-up branch now does all
+   of it. With the comparator as the load it is 0.28 us. At ff_hot the K branch still leaks about
+   150 nA with VBN at 0 V, which starts the open loop in 0.55 us, so the planted fault stays
+   undetected there.
 
 Top and bottom-plate switches
 -----------------------------

@@ -5,8 +5,8 @@ The plan of huesar8 was reviewed against its specification before design work st
 second set of cases was raised later against the plan and the specification. Each finding is
 kept below with its failing case, its severity, the fix and the testbench or run that covers it.
 The figures come from the schematic netlists with junction areas and estimated wire loads,
-simulated with ``signoff sim signoff/huesar8.toml BENCH --corner CORNER`` on the circuits of
-commit a443639. A case marked "not built yet" stands in signoff/pending.
+simulated by ``signoff run signoff/huesar8.toml`` in the .ci/run of commit f9ceaaf. The input
+step figures at the forbidden 0.8 V step are printed by the same inputstep runs. A case marked "not built yet" stands in signoff/pending.
 
 Findings of the plan review
 ---------------------------
@@ -76,8 +76,8 @@ Findings of the plan review
      - serious
      - startup runs 10 us and prints the run length when the final current is below 0.5 uA,
        and repeats the start after a 20 ns EN low pulse.
-     - startup, 0.27 us (tt), 0.25 us (ss_cold), 0.30 us (ff_hot). The planted open start-up
-       branch gives 8.1 us at tt and 10 us at ss_cold, but 0.54 us at ff_hot, where leakage of
+     - startup, 0.28 us (tt), 0.26 us (ss_cold), 0.31 us (ff_hot). The planted open start-up
+       branch gives 8.4 us at tt and 10 us at ss_cold, but 0.55 us at ff_hot, where leakage of
        the K branch starts the loop by itself. That miss is listed.
    * - R9
      - Comparator noise of 0.7 mV at tt leaves the SNDR stretch without margin at ff_hot.

@@ -35,8 +35,8 @@ ngspice's d_cosim with Verilator.
 ## Results
 
 Every figure below is from the schematic netlists with junction areas and estimated wire loads,
-simulated in ngspice by `signoff sim signoff/huesar8.toml BENCH --corner CORNER` on the circuits of
-commit a443639 (no mismatch unless stated). The model, the logic bench, the logic flow and the
+simulated in ngspice by `signoff run signoff/huesar8.toml` in the .ci/run of commit f9ceaaf (no
+mismatch unless stated). The model, the logic bench, the logic flow and the
 drawn DAC are not built yet, so no figure comes from the model or an extracted layout.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
@@ -44,7 +44,7 @@ drawn DAC are not built yet, so no figure comes from the model or an extracted l
 | Error on 0.05 to 0.85 V | +-2 LSB | 0 | -1 (0.45 V) | 0 | convert |
 | Error of the conversion 1 us after EN | +-2 LSB | 0 | 0 | 0 | convert |
 | Analog power at 200 kS/s | 60 uW at tt | 10.5 uW | 5.7 uW | 20.7 uW | convert |
-| Reference settling after EN | 1 us | 0.27 us | 0.25 us | 0.30 us | startup |
+| Reference settling after EN | 1 us | 0.28 us | 0.26 us | 0.31 us | startup |
 | Power-down current | 100 nA at tt | 7.6 nA | 0.58 nA | 1032 nA | powerdown |
 | Input offset, 20 mismatch samples | +-20 mV at tt | -4.1 to 4.8 mV (sigma 2.7 mV) | | | offset |
 
