@@ -40,7 +40,7 @@ $(COSIM): rtl/sar_logic_cosim.v rtl/sar_logic.sv
 # Draw the split DAC in Magic and picture it for the documents
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: layout layout-png
+.PHONY: layout plots
 
 layout:
 	@rm -rf build/layout && mkdir -p build/layout
@@ -48,8 +48,9 @@ layout:
 	@cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/cdac.tcl > cdac.log 2>&1 || { cat cdac.log; exit 1; }
 	@grep '^cdac written' build/layout/cdac.log && test -s build/layout/cdac.gds || { cat build/layout/cdac.log; echo "no cdac layout"; exit 1; }
 
-layout-png: layout
-	$(PYTHON_EXE) layout/plot_layout.py
+# Redraw the datasheet plots from the last signoff run and the drawn cdac
+plots: layout
+	$(PYTHON_EXE) doc/plots.py
 
 # Run the convert bench at typical
 convert: build

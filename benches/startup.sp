@@ -67,6 +67,10 @@ while k < 2
   let k = k + 1
 end
 
+* keep the sense current of the first start for the datasheet plot
+let first_start = isense
+wrdata startup_current.txt first_start
+
 * report
 let iref_ua = final[1] * 1e6
 let settle_us = vecmax(settle)

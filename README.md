@@ -80,8 +80,8 @@ measurement scripts (`make check`), measures the layout rules on the drawn cdac 
 runs `signoff run` on signoff/huesar8.toml (the whole converter, which includes the locked
 limits signoff/huesar8.limits.toml) and on signoff/cdac.toml (the drawn cdac alone), and then
 prints signoff/pending. .ci/run builds everything from a clean clone and runs `make test`.
-`make layout` draws the cdac into build/layout and `make layout-png` redraws its picture in
-doc/. The crossings and their results are described in doc/crossings.rst.
+`make layout` draws the cdac into build/layout, and `make plots` redraws the datasheet plots in
+doc/ from the last `signoff run` and the drawn cdac. The crossings and their results are described in doc/crossings.rst.
 
 ## Ports
 
