@@ -54,7 +54,7 @@ def plot_transfer_dnl(runs, corner):
     from model import linearity
 
     codes = linearity.read_codes(need(runs / "model" / corner / "ramp_codes.txt"))
-    dnl = linearity.dnl(codes)
+    dnl = linearity.ramp_dnl(codes).dnl
     print(f"ramp at {corner}: {codes.size} conversions")
 
     # Transition levels from the cumulative histogram, in LSB of the mean code width
