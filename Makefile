@@ -56,9 +56,9 @@ convert: build
 	signoff sim signoff/huesar8.toml convert --corner tt
 	@grep -E '^conversion [0-9]' build/signoff/huesar8.sim.convert/spec/convert/tt/run.log || { echo "no codes in the convert log"; exit 1; }
 
-# Test the measurement scripts on known inputs
+# Test the measurement scripts and the linearity code on known inputs
 check:
-	$(PYTHON_EXE) -m unittest discover -s tests -p 'test_*.py' -v
+	$(PYTHON_EXE) -m pytest -v tests
 
 # Test the scripts, measure the layout rules, sign off every configuration and print the open items
 test: build check rules
@@ -90,6 +90,12 @@ crossings: build
 
 clean:
 	rm -rf build
+
+# Run the model bench at typical
+.PHONY: model
+
+model: build
+	signoff sim signoff/huesar8.toml model --corner tt
 
 # Layout rules LU.b and wide-metal spacing
 GDS ?= build/layout/cdac.gds
