@@ -315,6 +315,7 @@ def converter(folder):
         ".control",
         "set num_threads=1",
         "save vddd dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0",
+        "* The maximum step is 10 ns, not the convert testbench's 2 ns, to keep the bench within its CPU time.",
         "tran 2n 32.5u 0 10n uic",
         "let tend = time[length(time) - 1]",
         "echo \"result tend $&tend\"",
