@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 # Real-number model bench
 
+import math
 import os
 import pathlib
 import re
@@ -68,6 +69,8 @@ def run_spice(folder, name, lines):
             results[key] = float(value)
         except ValueError:
             raise BenchError(f"{deck.name}: {key} is not a number: {value}") from None
+        if not math.isfinite(results[key]):
+            raise BenchError(f"{deck.name}: {key} is {value}")
     return results
 
 

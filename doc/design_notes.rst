@@ -206,3 +206,19 @@ Substrate with no tie
    the band on VSS, now makes the substrate VSS. CpM (11.44 fF), CpL (11.54 fF) and Cx (0.65 fF)
    did not change, so the bridge stayed at 5.84 um (``signoff run signoff/cdac.toml`` at commit
    a3cbe8d). The coupling script now stops on a substrate node that is not VSS.
+
+Model
+-----
+
+Bit weights from full steps
+   The first model bench stepped each bottom plate by VREF and the five sampling plates by VREF/2,
+   so TOP moved by up to 0.4 V from VCM. The comparator input and the top switches load TOP with a
+   capacitance that changes with its voltage and settles through the preamplifier, and at ff_hot
+   the top switches leak once TOP is far from VCM. The weights were then not those of the
+   decisions, which are all taken with TOP near VCM. At tt B6 read 64.22 LSB against 62.56 LSB for
+   B5..B0 together, which gave +0.66 LSB of DNL at code 63, and at ff_hot B6..B0 read 2.7 to 3.9%
+   heavy against B7, so the bit weights summed to 259 LSB and the ramp never reached code 255
+   (model bench before commit 7ff1d7d). Each step now moves TOP by about 25 mV, is read 100 ns
+   after its edge and is averaged over the rising and falling edge. The DNL at code 63 is then
+   -0.03 LSB at tt and +0.06 LSB at ff_hot (``signoff sim signoff/huesar8.toml model`` at commit
+   7ff1d7d).
