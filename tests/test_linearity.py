@@ -35,7 +35,7 @@ def bridge_weights(a):
 
 def successive_approximation(levels, weights):
     codes = np.zeros(levels.shape, dtype=int)
-    for index, bit in enumerate(range(BITS - 1, -1, -1)):
+    for bit in range(BITS - 1, -1, -1):
         trial = codes | (1 << bit)
         bits = (trial[:, None] >> np.arange(BITS - 1, -1, -1)) & 1
         keep = levels >= bits @ weights
