@@ -16,7 +16,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # Main job: convert the five levels at typical
 all: convert
 
-build: netlists cosim layout
+build: netlists cosim layout flow
 
 # Netlist each leaf schematic
 netlists: $(NETLISTS)
@@ -61,7 +61,7 @@ check:
 	$(PYTHON_EXE) -m unittest discover -s tests -p 'test_*.py' -v
 
 # Test the scripts, measure the layout rules, sign off every configuration and print the open items
-test: build check rules
+test: build check rules rules-logic
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \
@@ -71,6 +71,24 @@ test: build check rules
 pending:
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
+
+# Run the SAR logic testbench and reset test in Icarus
+.PHONY: logic
+
+logic:
+	bash benches/logic.sh
+
+# Place and route the SAR logic with the OpenROAD flow in build/flow
+FLOW_HOME ?= /opt/orfs/flow
+export FLOW_HOME
+FLOW_GDS := build/flow/results/ihp-sg13g2/sar_logic/base/6_final.gds
+
+.PHONY: flow
+
+flow: build/flow/flow_time.txt
+
+build/flow/flow_time.txt: rtl/sar_logic.sv $(wildcard flow/*)
+	flow/run_flow.sh
 
 # Crossings of process, supply, temperature and passives, outside CI
 CROSSINGS := ss_cold,ff_hot_1v08,ss_cold_bcs,ff_hot_wcs
@@ -95,11 +113,15 @@ clean:
 GDS ?= build/layout/cdac.gds
 GDS_TOP ?=
 
-.PHONY: rules rules-test
+.PHONY: rules rules-logic rules-test
 
 # Measure the rules on a GDS (GDS=file, GDS_TOP=cell)
 rules:
 	$(PYTHON_EXE) layout/rule_check.py $(GDS) $(if $(GDS_TOP),--top $(GDS_TOP))
+
+# Measure the rules on the routed SAR logic
+rules-logic: flow
+	$(PYTHON_EXE) layout/rule_check.py $(FLOW_GDS) --top sar_logic
 
 # Test the rule script on layouts drawn at test time
 rules-test:
