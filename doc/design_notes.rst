@@ -170,6 +170,28 @@ Measurements printed as figures
    Every testbench now sends the output of ``meas`` to /dev/null and prints its figures with
    ``echo`` alone.
 
+SAR logic
+---------
+
+Edge inputs on a code transition
+   The logic testbench converts 1 LSB (VREF / 256) to 0 and mid-scale (0.45 V) to 127, where
+   floor(256 VIN / VREF) gives 1 and 128 (``signoff sim signoff/huesar8.toml logic`` at commit
+   5be1ec0). Both inputs lie exactly on a transition, and the model's comparator keeps a bit only
+   when VIN is strictly above the trial level. The logic itself follows COMP at every decision.
+   Of the 255 inputs k VREF / 256 (k from 1 to 255) the model converts 175 one code low. A
+   scratch copy of the model that keeps the bit when VIN equals the trial level gave no failure
+   in the testbench, but it still converted 54 of those 255 inputs one code low, because the
+   weighted sum on TOP is rounded. No fix is in, and the row logic_bench stays open.
+
+Density rules on the routed logic
+   The first flow run ended with 15 items from the platform's KLayout DRC, every one a global
+   density rule, on a block of 120 um with no fill. The flow's metal fill (``USE_FILL``) cleared
+   TopMetal1 and TopMetal2, and a core utilisation of 50% shrank the die to 101 um. Metal1 to
+   Metal5 stay below their 35% minimum (the stock fill reaches about 16% on Metal4), and Activ
+   and GatPoly have no fill at all, so 13 items remain (``make flow`` at commit 5be1ec0). The
+   PDK's filler script fills only inside a seal ring and left the block unchanged. The row
+   flow_violations stays open.
+
 Layout
 ------
 

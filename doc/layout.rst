@@ -280,5 +280,18 @@ GDS is missing, empty, garbled or truncated, or has no usable top cell.
 
 On the drawn cdac (the .ci/run of commit 16dacf6) M1.e to M5.e hold with no violation, and the
 closest wide pair is 0.40 um apart on Metal5. LU.b has nothing to check, because the cdac has no
-N+ diffusion, and neither have M1.f to M5.f and TM2.bR, because no line is wide enough. These
-rules stand in signoff/pending until a layout with such shapes, the routed SAR logic, is checked.
+N+ diffusion, and neither have M1.f to M5.f and TM2.bR, because no line is wide enough.
+
+``make rules-logic`` runs the script on the routed SAR logic of ``make flow``
+(``build/flow/results/ihp-sg13g2/sar_logic/base/6_final.gds``, top cell ``sar_logic``), and
+``make test`` runs it after ``make rules``. At commit 5be1ec0 LU.b checks 834 N+ areas against 9
+substrate ties (continuous strips under the VSS rails, one for each pair of rows), and the
+farthest point of any N+ area lies 1.630 um from a tie, against 20 um. M1.e holds on 459 wide
+shapes with 172 edge pairs, the closest at 0.220 um, exactly the bound. M5.e has 54 wide shapes
+(Metal5 pads of the via stacks from the cell rails to the power grid) and no edge pair within
+0.48 um. M2.e to M4.e, M1.f to M5.f and TM2.bR have nothing to check. The power ring on
+TopMetal2 is 5.0 um wide, which is not wider than the 5 um of TM2.bR, and the flow's metal fill
+is on the filler datatype, which the script does not read.
+
+Over both layouts, M1.f to M5.f and TM2.bR have still not met a shape to check, and they stand
+in signoff/pending.

@@ -1,0 +1,148 @@
+SAR logic
+=========
+
+The SAR logic (``rtl/sar_logic.sv``) runs the conversion sequence, holds the trial code on the
+DAC and loads DOUT. It is checked in two ways. A self-checking testbench runs it in Icarus
+inside the real-number model ``huesar8_model``, and the stock OpenROAD flow places and routes
+it on sg13g2_stdcell for timing, DRC and the layout rules.
+
+Testbench
+---------
+
+``tests/logic/sar_logic_tb.sv`` drives the model with a 2 MHz clock and reads the logic's
+outputs through the model's hierarchy (``dut.smpt``, ``dut.smp``, ``dut.dec``, ``dut.dac``,
+``dut.comp``). It keeps its own reference of the conversion sequence of the architecture
+document: the first sampling cycle at the second rising edge after EN rises, SMP high in cycles
+0 and 1, SMPT falling at F1 and rising at R0, DEC high in cycles 2 to 9, each trial bit kept
+when COMP is high at the next rising edge, and DOUT loaded with DONE high for the cycle that
+follows cycle 9. When EN falls, the reference returns at once to SMPT = 1, SMP = 0, DEC = 0,
+DAC = 0, DONE = 0 and DOUT = 0.
+
+Every output is compared with the reference 1 ns after each clock edge, and an output that
+moves at any other time than a clock edge or EN falling is a failure. The code of every
+conversion is also compared with floor(256 VIN / VREF) of the input at F1, clipped to 255 at
+full scale. The cases are listed below.
+
+.. list-table:: Cases of the logic testbench
+   :header-rows: 1
+
+   * - Case
+     - What is driven
+   * - Edge inputs
+     - 0 V, 1 LSB (VREF / 256), mid-scale (VREF / 2), full scale (VREF) and 0 V again, back to
+       back, with EN rising 1 ns after a rising edge
+   * - Random inputs
+     - 200 levels over 0 to 0.9 V from a fixed seed, back to back
+   * - EN falling
+     - in each of the ten cycles, once in the high and once in the low half of CLK, with the
+       reset state checked 1 ns after EN falls and again two edges later, then a first
+       conversion after EN rises
+   * - EN rising just before an edge
+     - EN rising 1 ns before a rising edge
+   * - Short EN low pulse
+     - 100 ns within one half of CLK, and 400 ns across a rising edge, during a conversion
+   * - Short EN high pulse
+     - 100 ns within one half of CLK, and 200 ns across a rising edge, from power-down, after
+       which no conversion may start
+
+After every rise of EN, the first DONE must come at the twelfth rising edge and its code must
+be checked. The testbench prints each failure on a line that starts with FAIL, then the number
+of conversions checked and the number of failures. The model reads
+``tests/cases/model_ideal.params`` (no noise, no offset, no tracking delay).
+
+``tests/logic/sar_logic_reset_tb.sv`` starts two copies of the logic with every register
+unknown, one with CLK held low and EN falling from high, the other with CLK held high and EN
+falling from unknown. It counts the output bits that are still unknown (x or z) 5 ns after EN
+falls, before any clock edge, and prints that count.
+
+``benches/logic.sh`` compiles and runs both testbenches (``make logic`` runs it alone) and prints
+``failures`` and ``unknown_outputs``, the figures of the rows logic_bench and logic_reset. It
+stops with an error when a testbench does not compile, when a simulation stops early, and when
+a count is missing. ``signoff sim signoff/huesar8.toml logic`` at commit 5be1ec0 gives the
+results below.
+
+.. list-table:: Logic testbench results
+   :header-rows: 1
+
+   * - Figure
+     - Result
+     - Limit
+   * - failures, 233 conversions
+     - 2
+     - 0
+   * - unknown_outputs, 40 output bits
+     - 0
+     - 0
+
+Both failures are edge inputs that lie exactly on a code transition: 1 LSB converts to 0 and
+mid-scale (0.45 V) to 127, where floor(256 VIN / VREF) gives 1 and 128. The model's comparator
+keeps a bit only when VIN is strictly above the trial level, so an input equal to a trial level
+clears the bit. Every other code and every timing check agrees with the reference. The row stays
+open until the model resolves a tie as floor(256 VIN / VREF) does.
+
+The planted fault ``tests/faults/sar_trial_bit_kept.patch`` keeps every trial bit whatever COMP
+says. The testbench then counts 7387 failures in the same run.
+
+Place and route
+---------------
+
+``flow/run_flow.sh`` runs the stock OpenROAD flow in ``$FLOW_HOME`` on the logic for the
+platform ihp-sg13g2 with the settings of ``flow/config.mk``, and then the platform's KLayout
+DRC. Its work folder is ``build/flow``, which the script empties first, so nothing is written
+in ``$FLOW_HOME``. ``make flow`` runs it (it is part of ``make build``), with two threads.
+
+.. list-table:: Flow settings
+   :header-rows: 1
+
+   * - Setting
+     - Value
+   * - Clock
+     - 500 ns (2 MHz) on clk
+   * - Corners
+     - slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty of sg13g2_stdcell
+   * - Derate
+     - 0.95 early, 1.05 late (``set_timing_derate`` in ``flow/constraint.sdc``)
+   * - Hold margin
+     - 0.1 ns in repair
+   * - COMP
+     - settled within 100 ns of the falling edge
+   * - Outputs
+     - 100 ns before the next rising edge, 10 fF load
+   * - EN
+     - untimed, because it resets every register at once and is released through the
+       synchroniser
+   * - Clock tree
+     - clusters of 8 at most (the Liberty fanout limit), buffer distance 100 um
+   * - Tracks
+     - 0.48 um in x and 0.42 um in y on Metal1 to Metal5, layer adjustment 0.3
+   * - Fill
+     - fill_1 and fill_2 cells only (no decap cells), and the flow's metal fill
+
+A hook after the final report (``flow/corner_slack.tcl``) writes the worst setup and hold slack
+of each corner to ``6_corner_slack.rpt``. ``benches/flow.py`` reads that report, the detailed
+routing and antenna counts of the route step, the items of the KLayout report and the die area,
+and prints ``slack_ns`` (the worst of the four slacks), ``violations`` (detailed routing DRC,
+antenna nets and KLayout DRC items added up) and ``area_um2``. It stops with an error when a
+report or a number is missing. ``make flow`` and ``signoff sim signoff/huesar8.toml flow`` at
+commit 5be1ec0 give the results below.
+
+.. list-table:: Flow results
+   :header-rows: 1
+
+   * - Figure
+     - slow
+     - fast
+   * - Setup slack
+     - 149.098 ns
+     - 149.630 ns
+   * - Hold slack
+     - 0.432 ns
+     - 0.178 ns
+
+The die is 101.2 um square (10243.5 um2, 2431 um2 of cells). Detailed routing ends with no DRC
+violation and no antenna violation. The KLayout deck of the platform reports 13 items, and
+every one of them is a global density rule: AFil.g/g1, AFil.g2/g3, GFil.g, M1.j/k to M5.j/k and
+M1Fil.h/k to M5Fil.h/k. The block has no Activ or GatPoly fill, and the flow's metal fill
+reaches only about 16% on Metal4 and 17% on Metal5 against the 35% minimum. The PDK's filler
+script fills only inside a seal ring, so it left this block unchanged. The row flow_violations
+stays open with these 13 items. The flow took 88 s of wall time and 106 s of CPU time.
