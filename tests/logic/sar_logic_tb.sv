@@ -195,8 +195,7 @@ module sar_logic_tb;
   // first sampling cycle starts at the second edge
   task automatic check_first_conversion(input string how);
     int edges;
-    int    count_at_start;
-  string phase;
+    int count_at_start;
     edges = 0;
     count_at_start = conversions;
     do begin
