@@ -81,7 +81,10 @@ clears the bit. Every other code and every timing check agrees with the referenc
 open until the model resolves a tie as floor(256 VIN / VREF) does.
 
 The planted fault ``tests/faults/sar_trial_bit_kept.patch`` keeps every trial bit whatever COMP
-says. The testbench then counts 7387 failures in the same run.
+says. In ``signoff run signoff/huesar8.toml --only faults -j 2`` at commit 1c29113 the logic
+bench of the patched copy printed 7387 failures, against 2 on the clean copy. The fault cannot
+count as caught while logic_bench misses on the clean copy, and that run ended with an error
+anyway, because its rerun of every row on the clean copy had not finished after 60 minutes.
 
 Place and route
 ---------------
