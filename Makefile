@@ -78,10 +78,10 @@ pending:
 logic:
 	bash benches/logic.sh
 
-# Place and route the SAR logic with the OpenROAD flow in build/flow
+# Place, route and fill the SAR logic with the OpenROAD flow and the kit fill in build/flow
 FLOW_HOME ?= /opt/orfs/flow
 export FLOW_HOME
-FLOW_GDS := build/flow/results/ihp-sg13g2/sar_logic/base/6_final.gds
+FLOW_GDS := build/flow/results/ihp-sg13g2/sar_logic/base/6_filled.gds
 
 .PHONY: flow
 

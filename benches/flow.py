@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 RUN = Path("build/flow")
+RESULTS = RUN / "results/ihp-sg13g2/sar_logic/base"
 REPORTS = RUN / "reports/ihp-sg13g2/sar_logic/base"
 LOGS = RUN / "logs/ihp-sg13g2/sar_logic/base"
 CORNERS = ("slow", "fast")
@@ -48,12 +49,17 @@ def corner_slacks():
     return slacks
 
 
-# Items in the KLayout report of the platform's DRC deck, by rule
+# Items in the KLayout report of the platform's DRC deck on the filled GDS, by rule
 def klayout_items():
-    path = REPORTS / "6_drc.lyrdb"
+    path = REPORTS / "6_filled_drc.lyrdb"
+    gds = RESULTS / "6_filled.gds"
     text = read(path)
     if "<report-database>" not in text or "</report-database>" not in text:
         raise ReportError(f"{path}: not a complete KLayout report database")
+    if "<top-cell>sar_logic</top-cell>" not in text:
+        raise ReportError(f"{path}: not a report on the cell sar_logic")
+    if not gds.is_file() or gds.stat().st_mtime > path.stat().st_mtime:
+        raise ReportError(f"{path}: older than the filled GDS {gds}, or that GDS is missing")
     rules = re.findall(r"<item>.*?<category>'?([^<']*)'?</category>.*?</item>", text, re.S)
     by_rule = {}
     for rule in rules:

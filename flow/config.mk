@@ -28,9 +28,8 @@ export CTS_BUF_DISTANCE = 100
 export MAKE_TRACKS = $(FLOW_CONFIG_DIR)/make_tracks.tcl
 export FASTROUTE_TCL = $(FLOW_CONFIG_DIR)/fastroute.tcl
 
-# Fill without decap cells, then metal fill for the density rules
+# Fill cells without decap cells. The density fill is the kit's, added by flow/fill.py
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
-export USE_FILL = 1
 
 # Worst slack of each corner, beside the stock reports
 export POST_FINAL_REPORT_TCL = $(FLOW_CONFIG_DIR)/corner_slack.tcl
