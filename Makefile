@@ -16,7 +16,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # Main job: convert the five levels at typical
 all: convert
 
-build: netlists cosim layout
+build: netlists cosim layout flow
 
 # Netlist each leaf schematic
 netlists: $(NETLISTS)
@@ -62,7 +62,7 @@ check:
 	$(PYTHON_EXE) -m pytest -v tests
 
 # Test the scripts, measure the layout rules, sign off every configuration and print the open items
-test: build check rules
+test: build check rules rules-logic
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \
@@ -72,6 +72,24 @@ test: build check rules
 pending:
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
+
+# Run the SAR logic testbench and reset test in Icarus
+.PHONY: logic
+
+logic:
+	bash benches/logic.sh
+
+# Place, route and fill the SAR logic with the OpenROAD flow and the kit fill in build/flow
+FLOW_HOME ?= /opt/orfs/flow
+export FLOW_HOME
+FLOW_GDS := build/flow/results/ihp-sg13g2/sar_logic/base/6_filled.gds
+
+.PHONY: flow
+
+flow: build/flow/flow_time.txt
+
+build/flow/flow_time.txt: rtl/sar_logic.sv $(wildcard flow/*)
+	flow/run_flow.sh
 
 # Crossings of process, supply, temperature and passives, outside CI
 CROSSINGS := ss_cold,ff_hot_1v08,ss_cold_bcs,ff_hot_wcs
@@ -102,11 +120,15 @@ model: build
 GDS ?= build/layout/cdac.gds
 GDS_TOP ?=
 
-.PHONY: rules rules-test
+.PHONY: rules rules-logic rules-test
 
 # Measure the rules on a GDS (GDS=file, GDS_TOP=cell)
 rules:
 	$(PYTHON_EXE) layout/rule_check.py $(GDS) $(if $(GDS_TOP),--top $(GDS_TOP))
+
+# Measure the rules on the routed SAR logic
+rules-logic: flow
+	$(PYTHON_EXE) layout/rule_check.py $(FLOW_GDS) --top sar_logic
 
 # Test the rule script on layouts drawn at test time
 rules-test:
