@@ -185,12 +185,29 @@ Edge inputs on a code transition
 
 Density rules on the routed logic
    The first flow run ended with 15 items from the platform's KLayout DRC, every one a global
-   density rule, on a block of 120 um with no fill. The flow's metal fill (``USE_FILL``) cleared
-   TopMetal1 and TopMetal2, and a core utilisation of 50% shrank the die to 101 um. Metal1 to
-   Metal5 stay below their 35% minimum (the stock fill reaches about 16% on Metal4), and Activ
-   and GatPoly have no fill at all, so 13 items remain (``make flow`` at commit 5be1ec0). The
-   PDK's filler script fills only inside a seal ring and left the block unchanged. The row
-   flow_violations stays open.
+   density rule, on a block of 120 um with no fill. The same 15 rules fail on the 101 um block
+   without fill (the platform deck on ``6_final.gds`` of ``make flow`` at commit ee2036e). The
+   flow's metal fill (``USE_FILL``) cleared TopMetal1 and TopMetal2, and a core utilisation of
+   50% shrank the die to 101 um, but 13 items remained (``make flow`` at commit 2619a65):
+   AFil.g/g1, AFil.g2/g3, GFil.g, M1.j/k to M5.j/k and M1Fil.h/k to M5Fil.h/k. On that GDS Activ
+   was at 13.5% and GatPoly at 7.6%, with no fill, and Metal1 to Metal5 at 14.2, 6.8, 6.7, 16.3
+   and 18.4%, against 35%.
+
+   The PDK's filler script (``PDK=ihp-sg13g2 klayout -zz -r
+   $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/scripts/filler.py -rd output_file=OUT.gds
+   6_final.gds`` on that GDS) placed no fill at all, because each of its macros fills only the
+   holes of an EdgeSeal ring, and a block has none.
+
+   ``flow/fill.py`` now draws a temporary EdgeSeal ring around the die and runs the kit's three
+   fill macros inside it. With the metal macro's own spaces between fill squares (1.5 um on
+   Metal1 and Metal2, 2.0 um above), Activ reached 36.5% and GatPoly 21.5%, but Metal1 to Metal5
+   reached only 29.6, 22.4, 18.8, 29.2 and 29.7%, and 7 items remained: M1.j/k to M5.j/k,
+   M2Fil.h/k and M3Fil.h/k (``flow/fill.py`` with ``METAL_FILL_SPACE`` set to 1.5, 1.5, 2.0,
+   2.0 and 2.0 on ``6_final.gds`` of ``make flow`` at commit ee2036e, then the platform deck).
+   The macro offers that space as a setting down to 0.42 um (M1Fil.b to M5Fil.b). With 0.42 um
+   on Metal1 to Metal3 and 1.0 um on Metal4 and Metal5, the metals reach 43.2 to 48.4%, and the
+   platform deck reports no item (``make flow`` at commit ee2036e). The flow's own metal fill
+   is now off, so every fill shape is the kit's.
 
 Layout
 ------

@@ -282,16 +282,20 @@ On the drawn cdac (the .ci/run of commit 16dacf6) M1.e to M5.e hold with no viol
 closest wide pair is 0.40 um apart on Metal5. LU.b has nothing to check, because the cdac has no
 N+ diffusion, and neither have M1.f to M5.f and TM2.bR, because no line is wide enough.
 
-``make rules-logic`` runs the script on the routed SAR logic of ``make flow``
-(``build/flow/results/ihp-sg13g2/sar_logic/base/6_final.gds``, top cell ``sar_logic``), and
-``make test`` runs it after ``make rules``. At commit 5be1ec0 LU.b checks 834 N+ areas against 9
+``make rules-logic`` runs the script on the routed and filled SAR logic of ``make flow``
+(``build/flow/results/ihp-sg13g2/sar_logic/base/6_filled.gds``, top cell ``sar_logic``), and
+``make test`` runs it after ``make rules``. At commit ee2036e LU.b checks 834 N+ areas against 9
 substrate ties (continuous strips under the VSS rails, one for each pair of rows), and the
 farthest point of any N+ area lies 1.630 um from a tie, against 20 um. M1.e holds on 459 wide
 shapes with 172 edge pairs, the closest at 0.220 um, exactly the bound. M5.e has 54 wide shapes
 (Metal5 pads of the via stacks from the cell rails to the power grid) and no edge pair within
 0.48 um. M2.e to M4.e, M1.f to M5.f and TM2.bR have nothing to check. The power ring on
-TopMetal2 is 5.0 um wide, which is not wider than the 5 um of TM2.bR, and the flow's metal fill
-is on the filler datatype, which the script does not read.
+TopMetal2 is 5.0 um wide, which is not wider than the 5 um of TM2.bR. These figures are the same
+as at commit 5be1ec0, before the kit's fill, because every fill shape (Activ, GatPoly and metal)
+is on the filler datatype, which the script does not read. The kit keeps metal fill 0.42 um
+from metal and from other fill, more than the 0.22 um and 0.24 um of M1.e to M5.e. Its squares
+on Metal1 to Metal5 are at most 3 um wide, and its TopMetal2 fill is 5 um wide, so none of it
+reaches the width of M1.f to M5.f or TM2.bR either.
 
 Over both layouts, M1.f to M5.f and TM2.bR have still not met a shape to check, and they stand
 in signoff/pending.

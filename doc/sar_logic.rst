@@ -90,9 +90,12 @@ Place and route
 ---------------
 
 ``flow/run_flow.sh`` runs the stock OpenROAD flow in ``$FLOW_HOME`` on the logic for the
-platform ihp-sg13g2 with the settings of ``flow/config.mk``, and then the platform's KLayout
-DRC. Its work folder is ``build/flow``, which the script empties first, so nothing is written
-in ``$FLOW_HOME``. ``make flow`` runs it (it is part of ``make build``), with two threads.
+platform ihp-sg13g2 with the settings of ``flow/config.mk``, up to the final GDS. It then fills
+that GDS with the kit's density fill (``flow/fill.py``) and runs the platform's KLayout DRC deck
+on the filled GDS. Its work folder is ``build/flow``, which the script empties first, so nothing
+is written in ``$FLOW_HOME``. ``make flow`` runs it (it is part of ``make build``), with two
+threads. The filled GDS, ``build/flow/results/ihp-sg13g2/sar_logic/base/6_filled.gds``, is the
+layout of the routed logic, and ``make rules-logic`` reads it too.
 
 .. list-table:: Flow settings
    :header-rows: 1
@@ -118,16 +121,51 @@ in ``$FLOW_HOME``. ``make flow`` runs it (it is part of ``make build``), with tw
      - clusters of 8 at most (the Liberty fanout limit), buffer distance 100 um
    * - Tracks
      - 0.48 um in x and 0.42 um in y on Metal1 to Metal5, layer adjustment 0.3
-   * - Fill
-     - fill_1 and fill_2 cells only (no decap cells), and the flow's metal fill
+   * - Fill cells
+     - fill_1 and fill_2 only (no decap cells)
+   * - Density fill
+     - the kit's fill macros after the flow (the flow's own metal fill is off)
+
+Density fill
+------------
+
+The platform's DRC deck asks for a global density on the block of 35 to 55% Activ, at least
+15% GatPoly, 35 to 60% on each of Metal1 to Metal5 and 25 to 70% on TopMetal1 and TopMetal2.
+The routed cells and wires alone stay far below the lower limits, so the block is filled with
+the kit's own fill macros (``sg13g2_filler_ActGatP.lym``, ``sg13g2_filler_Metal.lym`` and
+``sg13g2_filler_TopMetal.lym`` in ``$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/macros``).
+They place fill on the filler datatype (22) and keep it away from cells and wires by the kit's
+fill rules, for example metal fill 0.42 um from metal and Activ fill 1.1 um from GatPoly and
+contacts.
+
+The macros fill only inside the holes of an EdgeSeal ring (layer 39/0), which a block has not
+got. ``flow/fill.py`` therefore draws a temporary ring whose hole is exactly the die, runs the
+three macros on the routed GDS, deletes the ring and writes ``6_filled.gds``. It stops if the
+block already holds EdgeSeal shapes or if any fill lies outside the die. You can run it by hand
+with ``klayout -zz -r flow/fill.py -rd out_gds=FILLED.gds ROUTED.gds``.
+
+The metal macro asks for the space between its fill squares in a dialog, with 0.42 um
+(M1Fil.b to M5Fil.b) as the lower bound, and uses 1.5 um on Metal1 and Metal2 and 2.0 um above
+in batch mode. With those spaces Metal1 to Metal5 reach only 19 to 30%, so ``flow/fill.py``
+sets 0.42 um on Metal1 to Metal3 and 1.0 um on Metal4 and Metal5. The almost empty Metal4 and
+Metal5 would reach 64 to 65% at 0.42 um, above the 60% maximum. The Activ, GatPoly and top
+metal fill are the macros' own and have no setting.
+
+Fill squares reach the die edge, so whatever is placed against the block must keep the kit's
+fill spacing to its edge. The slacks below come from the flow's own extraction before the fill,
+and the floating fill is not in them.
+
+Results
+-------
 
 A hook after the final report (``flow/corner_slack.tcl``) writes the worst setup and hold slack
 of each corner to ``6_corner_slack.rpt``. ``benches/flow.py`` reads that report, the detailed
-routing and antenna counts of the route step, the items of the KLayout report and the die area,
-and prints ``slack_ns`` (the worst of the four slacks), ``violations`` (detailed routing DRC,
-antenna nets and KLayout DRC items added up) and ``area_um2``. It stops with an error when a
-report or a number is missing. ``make flow`` and ``signoff sim signoff/huesar8.toml flow`` at
-commit 5be1ec0 give the results below.
+routing and antenna counts of the route step, the items of the KLayout report on the filled GDS
+(``6_filled_drc.lyrdb``) and the die area, and prints ``slack_ns`` (the worst of the four
+slacks), ``violations`` (detailed routing DRC, antenna nets and KLayout DRC items added up) and
+``area_um2``. It stops with an error when a report or a number is missing, or when the KLayout
+report is older than the filled GDS. ``make flow`` and ``signoff sim signoff/huesar8.toml flow``
+at commit ee2036e give the results below.
 
 .. list-table:: Flow results
    :header-rows: 1
@@ -143,9 +181,66 @@ commit 5be1ec0 give the results below.
      - 0.178 ns
 
 The die is 101.2 um square (10243.5 um2, 2431 um2 of cells). Detailed routing ends with no DRC
-violation and no antenna violation. The KLayout deck of the platform reports 13 items, and
-every one of them is a global density rule: AFil.g/g1, AFil.g2/g3, GFil.g, M1.j/k to M5.j/k and
-M1Fil.h/k to M5Fil.h/k. The block has no Activ or GatPoly fill, and the flow's metal fill
-reaches only about 16% on Metal4 and 17% on Metal5 against the 35% minimum. The PDK's filler
-script fills only inside a seal ring, so it left this block unchanged. The row flow_violations
-stays open with these 13 items. The flow took 88 s of wall time and 106 s of CPU time.
+violation and no antenna violation, and the platform's KLayout deck reports no item on the
+filled GDS, so ``violations`` is 0. ``flow/fill.py`` prints the densities below, and the kit's
+own density run gives the same figures to 0.1%.
+
+.. list-table:: Global densities of the routed logic (make flow at commit ee2036e)
+   :header-rows: 1
+
+   * - Layer
+     - Cells and wires
+     - With the kit fill
+     - Limit
+   * - Activ
+     - 13.5%
+     - 36.5%
+     - 35 to 55%
+   * - GatPoly
+     - 7.6%
+     - 21.5%
+     - at least 15%
+   * - Metal1
+     - 14.2%
+     - 44.4%
+     - 35 to 60%
+   * - Metal2
+     - 4.4%
+     - 43.2%
+     - 35 to 60%
+   * - Metal3
+     - 3.1%
+     - 48.4%
+     - 35 to 60%
+   * - Metal4
+     - 0.6%
+     - 44.7%
+     - 35 to 60%
+   * - Metal5
+     - 1.3%
+     - 45.1%
+     - 35 to 60%
+   * - TopMetal1
+     - 21.8%
+     - 32.1%
+     - 25 to 70%
+   * - TopMetal2
+     - 22.2%
+     - 33.9%
+     - 25 to 70%
+
+Note that Activ passes by only 1.5%. The kit keeps Activ fill 1.1 um from GatPoly and
+contacts and 1 um from NWell edges, so none of it fits in the rows of cells, and all of it lies
+in the margin between the rows (65.8 um by 64.3 um) and the die edge. That margin is 59% of
+the die. A larger block at the same utilisation has a smaller share of margin and can fall
+below 35%.
+
+Beside the flow, the kit's full DRC (``python3
+$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py --path=6_filled.gds
+--topcell=sar_logic --mp=1 --density_thr=1``) and the platform's larger deck
+(``sg13g2_maximal.lydrc``) were run once on the filled GDS of that run, and neither found a
+violation. On the unfilled GDS the kit's DRC found only the nine global density rules AFil.g,
+GFil.g, M1.j to M5.j, TM1.c and TM2.c.
+
+The flow with the fill took 80 s of wall time and 95 s of CPU time (``make flow`` at commit
+ee2036e, two threads). The fill and the DRC of the filled GDS take about 5 s each of that.
