@@ -12,6 +12,7 @@ module huesar8_model (
 
   localparam int HISTORY = 64;
   localparam int TAU_POINTS = 16;
+  localparam real TIE_V = 1.0e-12;
 
   logic       smpt;
   logic       smp;
@@ -168,10 +169,13 @@ module huesar8_model (
   end
 
   // Comparison with offset and noise while CLK is low; the latch holds COMP otherwise
+  // A difference within TIE_V of zero counts as VIN on the trial level and keeps the bit, so an
+  // exact transition converts to the upper code as floor(256 VIN / VREF) does, whatever the
+  // rounding of the weighted sum.
   always @(negedge clk)
     if (dec) begin
       v_noise = noise_v * $dist_normal(seed, 0, 1000000) / 1.0e6;
-      comp <= vcm + offset_v + v_noise > v_top;
+      comp <= vcm + offset_v + v_noise - v_top > -TIE_V;
     end
 
 endmodule
