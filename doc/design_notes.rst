@@ -181,7 +181,12 @@ Edge inputs on a code transition
    Of the 255 inputs k VREF / 256 (k from 1 to 255) the model converts 175 one code low. A
    scratch copy of the model that keeps the bit when VIN equals the trial level gave no failure
    in the testbench, but it still converted 54 of those 255 inputs one code low, because the
-   weighted sum on TOP is rounded. No fix is in, and the row logic_bench stays open.
+   weighted sum on TOP is rounded. The model now counts a comparator input within 1 pV of zero
+   as VIN on the trial level and keeps the bit, as floor(256 VIN / VREF) does. All 256 inputs
+   k VREF / 256 (k from 0 to 255) then convert to k in a short Icarus run with the ideal
+   parameter file, and the logic testbench gives no failure (``signoff sim
+   signoff/huesar8.toml logic`` at commit 446cc89). The tolerance lies nine orders below the
+   comparator noise, so it changes no code of the model runs.
 
 Density rules on the routed logic
    The first flow run ended with 15 items from the platform's KLayout DRC, every one a global

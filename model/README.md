@@ -3,9 +3,11 @@
 `huesar8_model` (rtl/huesar8_model.sv) runs the unchanged `sar_logic` RTL in Icarus around three
 equations. When SMPT falls it samples VIN(t - tau(VIN)), with tau interpolated in a table. It sums
 the DAC charge on TOP as VCM - w_in VIN / 256 + sum(w_k D_k) VREF / 256. At each falling CLK edge
-while DEC is high it sets COMP when VCM + offset_v plus a Gaussian draw of noise_v exceeds TOP. The
-weights are TOP steps in units of VREF/256 for a VREF step of a bottom plate, so an ideal array has
-w_in 256 and w7..w0 of 128 down to 1.
+while DEC is high it sets COMP when VCM + offset_v plus a Gaussian draw of noise_v reaches TOP.
+A difference within 1 pV of zero counts as reaching it, so an input exactly on a transition
+converts to the upper code, as floor(256 VIN / VREF) does. The weights are TOP steps in units of
+VREF/256 for a VREF step of a bottom plate, so an ideal array has w_in 256 and w7..w0 of 128 down
+to 1.
 
 ## Parameter file
 
