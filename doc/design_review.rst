@@ -6,10 +6,11 @@ set of cases was raised later against the plan and the specification, and a thir
 layout, model and crossing plan. Each finding is kept below with its failing case, its severity,
 the fix and the testbench or run that covers it.
 
-The converter figures come from ``signoff run signoff/huesar8.toml`` in the .ci/run of commit
-16dacf6, which simulates the extracted cdac and the schematic netlists (with junction areas) of
-every other block. The cdac figures come from ``signoff run signoff/cdac.toml`` at commit
-5a2e253, which ends in SIGNOFF PASS. A case marked "not built yet" stands in signoff/pending.
+The converter, block and model figures come from ``signoff run signoff/huesar8.toml`` at
+commit e8b329e, which simulates the extracted cdac and the schematic netlists (with junction
+areas) of every other block. The cdac figures come from ``signoff run signoff/cdac.toml`` at the
+same commit, which ends in SIGNOFF PASS. Every figure that depends on the comparator noise rests
+on an estimate from .noise. A case that is still open stands in signoff/pending.
 
 Findings of the plan review
 ---------------------------
@@ -64,9 +65,11 @@ Findings of the plan review
        by about 1.7 LSB at ss_cold.
      - serious
      - Transmission gate of 1 um channel length, whose lower threshold keeps it conducting at
-       mid-range. The model is to sample VIN(t - tau(VIN)).
+       mid-range. The model samples VIN(t - tau(VIN)) from a table of five points.
      - sampling, spread 2.5 ns (tt), 15.9 ns (ss_cold), 1.9 ns (ff_hot) against 20 ns. The
-       model bench is not built yet.
+       model bench measures 7.7 to 10.1 ns (tt), 47.4 to 63.2 ns (ss_cold) and 4.5 to 6.4 ns
+       (ff_hot) over 0 to 0.9 V, and the model's sndr row with that delay reads 49.3 dB (tt),
+       48.3 dB (ss_cold) and 49.2 dB (ff_hot) against 45 dB.
    * - R6
      - Capacitance from TOPL to TOP adds to the bridge, 0.27 LSB of boundary DNL per fF.
      - serious
@@ -77,7 +80,8 @@ Findings of the plan review
        wiring adds about 0.26 fF against the 0.3 fF budget. cdac_dnl (cdac configuration) reads
        -0.023 to 0.002 LSB (tt), -0.045 to 0.003 LSB (ss_cold) and -0.001 to 0.012 LSB (ff_hot)
        against 0.3 LSB. The boundary DNL of the sampling testbench is -0.002 (tt), -0.023
-       (ss_cold) and +0.026 LSB (ff_hot). The model's DNL is not built yet.
+       (ss_cold) and +0.026 LSB (ff_hot). The model's dnl row reads -0.094 to 0.110 LSB over
+       the three corners against 0.5 LSB, with no missing code (L1 gives the figures).
    * - R7
      - 0.45 V lies on the 127 to 128 transition and allows only -2.0 LSB.
      - serious
@@ -99,7 +103,8 @@ Findings of the plan review
      - minor
      - 0.6 mV rms at ff_hot referred to VIN.
      - comparator, estimate from .noise 167 uV (tt), 131 uV (ss_cold), 228 uV (ff_hot). The
-       model's SNDR is not built yet.
+       model's sndr_stretch row, which rests on that estimate, reads 49.3 dB (tt), 48.3 dB
+       (ss_cold) and 49.2 dB (ff_hot) against 47 dB.
    * - R10
      - Off currents rise about 2000 times from tt to ff_hot, so 10 nA at tt misses 1 uA at ff_hot.
      - minor
@@ -162,7 +167,13 @@ Cases of the layout review
        judges the DNL of every code from the extracted weights.
      - msb_coupling (cdac configuration), 0.748 to 0.762 fF a unit, each bit within -0.011 to
        +0.016 fF of its unit count times the mean, against 0.1 fF. cdac_dnl, worst -0.045 LSB
-       (ss_cold) over codes 1 to 254 against 0.3 LSB. The model's dnl row is not built yet.
+       (ss_cold) over codes 1 to 254 against 0.3 LSB. The model's dnl row, on the weights
+       that the model bench measures by stepping each bottom plate of the extracted cdac, reads
+       -0.094 to 0.078 LSB (tt), -0.078 to 0.062 LSB (ss_cold) and -0.094 to 0.110 LSB
+       (ff_hot) against 0.5 LSB, with no missing code. At codes 63, 127 and 191 the model
+       reads -0.031, -0.031 and +0.031 LSB (tt), -0.016, -0.031 and +0.016 LSB (ss_cold) and
+       +0.063, -0.015 and +0.000 LSB (ff_hot), within the 1/64 LSB counting resolution of the
+       ramp of 64 hits a code.
    * - L2
      - Exchanging a B3 unit with a dummy keeps every net on the same devices, so LVS would
        still match and the planted layout fault could not fail.
@@ -170,3 +181,15 @@ Cases of the layout review
      - The fault straps the bottom plate of one B3 unit to the dummy VSS net.
      - The fault cdac_b3_strapped of the cdac configuration is caught by lvs (seven units on B3
        and a TOPL to VSS capacitor that the schematic lacks).
+   * - L3
+     - An ideal 8-bit quantiser gives 49.4 dB for the model's -0.5 dBFS sine, not the 49.9 dB
+       of a full-scale sine, so a correct SNDR routine would fail its test or need a tolerance
+       that hides half a dB.
+     - moderate
+     - The test expects 49.4 dB for the -0.5 dBFS sine and 49.9 dB for a full-scale sine, each
+       within 0.1 dB.
+     - tests/test_linearity.py, run by pytest in ``make check``: the ideal quantiser gives
+       49.50 dB for 4096 samples of 1945 cycles at -0.5 dBFS and 49.81 dB at full scale. The
+       same file checks that a signal off by a factor of 2 reads 6.02 dB higher, that a swapped
+       signal bin turns the figure round, and that a known bridge error gives the DNL of the
+       bridge equation in sign and size.

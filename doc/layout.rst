@@ -10,7 +10,7 @@ and the converter benches simulate the layout extracted by ``signoff``.
    :alt: cdac layout, MSB group on the left, bridge in the middle, LSB group on the right
 
 The picture is made by ``make plots`` (``doc/plots.py``) from the layout of
-commit 27c3576. It shows Activ in grey (the substrate tie ring along the edge), Metal3 in blue,
+commit e8b329e. It shows Activ in grey (the substrate tie ring along the edge), Metal3 in blue,
 Metal4 in green, Metal5 as orange outlines, MIM in red and TopMetal1 in purple. The small green
 squares along the edge are the Metal4 pads of the tie ring's via stacks.
 

@@ -58,8 +58,8 @@ falls, before any clock edge, and prints that count.
 ``benches/logic.sh`` compiles and runs both testbenches (``make logic`` runs it alone) and prints
 ``failures`` and ``unknown_outputs``, the figures of the rows logic_bench and logic_reset. It
 stops with an error when a testbench does not compile, when a simulation stops early, and when
-a count is missing. ``signoff sim signoff/huesar8.toml logic`` at commit 5be1ec0 gives the
-results below.
+a count is missing. ``signoff run signoff/huesar8.toml`` at commit e8b329e gives the results
+below.
 
 .. list-table:: Logic testbench results
    :header-rows: 1
@@ -68,23 +68,22 @@ results below.
      - Result
      - Limit
    * - failures, 233 conversions
-     - 2
+     - 0
      - 0
    * - unknown_outputs, 40 output bits
      - 0
      - 0
 
-Both failures are edge inputs that lie exactly on a code transition: 1 LSB converts to 0 and
-mid-scale (0.45 V) to 127, where floor(256 VIN / VREF) gives 1 and 128. The model's comparator
-keeps a bit only when VIN is strictly above the trial level, so an input equal to a trial level
-clears the bit. Every other code and every timing check agrees with the reference. The row stays
-open until the model resolves a tie as floor(256 VIN / VREF) does.
+The first runs of the testbench (at commit 5be1ec0) had two failures, both edge inputs that lie
+exactly on a code transition: 1 LSB converted to 0 and mid-scale (0.45 V) to 127. The model's
+comparator then kept a bit only when VIN was strictly above the trial level. It now keeps the bit
+when VIN lies on the trial level, as floor(256 VIN / VREF) does, and the design notes record
+the failure and the fix.
 
 The planted fault ``tests/faults/sar_trial_bit_kept.patch`` keeps every trial bit whatever COMP
-says. In ``signoff run signoff/huesar8.toml --only faults -j 2`` at commit 1c29113 the logic
-bench of the patched copy printed 7387 failures, against 2 on the clean copy. The fault cannot
-count as caught while logic_bench misses on the clean copy, and that run ended with an error
-anyway, because its rerun of every row on the clean copy had not finished after 60 minutes.
+says, so every conversion ends at 255. The faults check of ``signoff run signoff/huesar8.toml`` at
+commit e8b329e reports it caught by logic_bench, with 7385 failures in the patched copy against
+none in the project.
 
 Place and route
 ---------------

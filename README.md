@@ -34,54 +34,90 @@ ngspice's d_cosim with Verilator.
 
 ## Results
 
-Every figure below is from transistor-level simulation in ngspice. The converter figures come
-from `signoff run signoff/huesar8.toml` in the .ci/run of commit 16dacf6, where the cdac is the
-drawn layout extracted by Magic and every other block is its schematic netlist with junction
-areas (no mismatch unless stated). The cdac figures come from `signoff run signoff/cdac.toml` at
-commit 5a2e253 (SIGNOFF PASS), on the extracted cdac alone. The model, the logic bench and the
-logic flow are not built yet, so no figure comes from the model.
+The table below holds every row that `signoff` judges, with the run and the netlist that each
+figure comes from. The converter, block, model and logic figures come from
+`signoff run signoff/huesar8.toml` at commit e8b329e (SIGNOFF OPEN: every row but top_droop is
+met, and top_droop stands in signoff/pending), and the cdac rows from
+`signoff run signoff/cdac.toml` at the same commit (SIGNOFF PASS). In the Source column,
+extracted means transistors with the drawn cdac extracted by Magic and every other block as its
+schematic netlist, schematic means schematic netlists alone, model means the real-number model
+with parameters simulated at that corner, and flow means the OpenROAD flow of the SAR logic. The
+comparator noise, and so the SNDR, rest on an estimate from .noise. doc/datasheet.rst describes
+the converter for its user, with these figures, the model's parameters, plots and area.
 
-| Figure | Limit | tt | ss_cold | ff_hot | Bench |
-|---|---|---|---|---|---|
-| Error on 0.05 to 0.85 V, extracted cdac | +-2 LSB | -1 (0.45 V) | -1 (0.45 V) | 0 | convert |
-| Error of the conversion 1 us after EN, extracted cdac | +-2 LSB | 0 | 0 | 0 | convert |
-| Analog power at 200 kS/s, extracted cdac | 60 uW at tt | 10.5 uW | 5.7 uW | 20.5 uW | convert |
-| Reference settling after EN | 1 us | 0.28 us | 0.26 us | 0.31 us | startup |
-| Reference settling, 20 mismatch samples | 1 us at tt | 0.24 to 0.30 us | | | startup |
-| Power-down current, extracted cdac | 100 nA at tt, 1 uA at ff_hot (stretch) | 6.6 nA | | 737 nA | powerdown |
-| Input offset, 20 mismatch samples, extracted cdac | +-20 mV at tt | -3.8 to 5.3 mV (sigma 2.5 mV) | | | offset |
-| DNL over codes 1 to 254 from the extracted weights | +-0.3 LSB (budget) | -0.023 to 0.002 LSB | -0.045 to 0.003 LSB | -0.001 to 0.012 LSB | cdac_weights |
-| Top-plate droop over eight decisions, extracted cdac | +-0.25 LSB (budget) | -0.005 LSB | -0.003 LSB | 0.799 LSB (open) | sampling |
+| Row | Limit | tt | ss_cold | ff_hot | Source | Bench |
+|---|---|---|---|---|---|---|
+| levels | +-2 LSB | -1 to 0 | -1 to 0 | 0 | extracted | convert |
+| levels_typical | +-2 LSB at tt | -1 to 0 | | | extracted | convert |
+| startup_time | 1 us | 0.278 us | 0.264 us | 0.308 us | schematic | startup |
+| startup_conversion | +-2 LSB | 0 | 0 | 0 | extracted | convert |
+| power | 60 uW at tt | 10.5 uW | | | extracted | convert |
+| powerdown | 100 nA at tt | 6.64 nA | | | extracted | powerdown |
+| powerdown_hot (stretch) | 1000 nA at ff_hot | | | 737 nA | extracted | powerdown |
+| offset, 20 samples | +-20 mV at tt | -3.83 to 5.30 mV | | | extracted | offset |
+| dnl | +-0.5 LSB | -0.094 to 0.078 | -0.078 to 0.062 | -0.094 to 0.110 | model | model |
+| missing_codes | 0 | 0 | 0 | 0 | model | model |
+| sndr | 45 dB | 49.3 dB | 48.3 dB | 49.2 dB | model | model |
+| sndr_stretch (stretch) | 47 dB | 49.3 dB | 48.3 dB | 49.2 dB | model | model |
+| agreement | 1 LSB | 1 | 1 | 0 | model and extracted | model |
+| logic_bench | 0 failures | 0 | | | model | logic |
+| logic_reset | 0 outputs | 0 | | | Icarus | logic |
+| flow_slack | 0 ns or more | 0.178 ns | | | flow | flow |
+| flow_violations | 0 | 0 | | | flow | flow |
+| sampling_settling | +-0.125 LSB | 0.0006 | -0.0037 | -0.047 | extracted | sampling |
+| top_recovery | 120 ns | 14 ns | 109.5 ns | 5 ns | extracted | sampling |
+| top_droop | +-0.25 LSB | -0.005 | -0.003 | 0.799 (missed, pending) | extracted | sampling |
+| tracking_spread | 20 ns | 2.5 ns | 15.9 ns | 1.9 ns | extracted | sampling |
+| bridge_weight | +-0.3 LSB | -0.002 | -0.023 | 0.026 | extracted | sampling |
+| startup_mismatch, 20 samples | 1 us at tt | 0.237 to 0.302 us | | | schematic | startup |
+| top_dip | +-0.05 LSB | -0.0008 | -0.00001 | -0.015 | extracted | sampling |
+| comparator_gain | 5 | 7.35 | 8.95 | 5.72 | schematic | comparator |
+| comparator_gain_low_supply | 5 at ff_hot, 1.08 V | | | 5.37 | schematic | comparator |
+| comparator_delay | 50 ns | 0.45 ns | 0.81 ns | 0.40 ns | schematic | comparator |
+| comparator_decisions | 0 | 0 | 0 | 0 | schematic | comparator |
+| comparator_noise (estimate) | 600 uV | 167 uV | 131 uV | 228 uV | schematic | comparator |
+| input_hold | +-0.125 LSB | -0.0017 | -0.00004 | -0.012 | extracted | inputstep |
+| cdac_dnl (cdac) | +-0.3 LSB | -0.023 to 0.002 | -0.045 to 0.003 | -0.001 to 0.012 | extracted cdac | cdac_weights |
+| lsb_coupling (cdac) | 0.1 fF | 0 fF | | | extracted cdac | cdac_coupling |
+| msb_coupling (cdac) | 0.1 fF excess | -0.011 to 0.016 fF | | | extracted cdac | cdac_coupling |
+| drc, lvs (cdac) | clean, match | clean, match | | | drawn cdac | signoff |
 
-The codes at tt for 0.25, 0.45, 0.05, 0.85, 0.25 and 0.65 V are 71, 127, 14, 241, 71 and 184.
-Each equals floor(256 VIN / VREF) but the one at 0.45 V, which lies exactly on the 127 to 128
-transition. The drawn cdac measures 96.2 um by 42.8 um (4116.5 um2) and passes the PDK's DRC and
-LVS. The top-plate droop at ff_hot misses its budget after three recorded attempts and is listed.
-The design review (doc/design_review.rst) lists the block figures, doc/layout.rst the layout
-and its extracted couplings, doc/crossings.rst the crossing runs, and signoff/pending every row
-that is not met or not built yet.
+The first twelve rows and agreement, logic_bench, logic_reset, flow_slack and flow_violations
+are the specification's. The others are the project's own rows at the design budgets of the
+converter. The top-plate droop at ff_hot misses its budget after three recorded attempts
+(doc/design_notes.rst). The drawn cdac measures 96.2 um by 42.8 um (4116.5 um2) and the routed
+SAR logic 101.2 um square (10243.5 um2). The design review (doc/design_review.rst) lists each
+finding with the run that covers it, doc/layout.rst the layout and its extracted couplings,
+doc/sar_logic.rst the logic testbench and flow, doc/crossings.rst the crossing runs, and
+signoff/pending every item that is not met.
 
 ## Building and testing
 
 You need the IHP SG13G2 PDK under PDK_ROOT (default /opt/pdk), ngspice 45 with d_cosim and
-vlnggen, Verilator, xschem, Magic, Netgen, KLayout with its Python module (PYTHON_EXE, default
-/opt/eda/bin/python3), GNU make and the sign-off command `signoff`, which judges every figure
-against the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off.
-The other verdicts (OPEN, PARTIAL, FAIL) are not.
+vlnggen, Verilator, Icarus Verilog, Yosys, OpenROAD with its stock flow (FLOW_HOME, default
+/opt/orfs/flow), xschem, Magic, Netgen, KLayout with its Python module, a Python (PYTHON_EXE,
+default /opt/eda/bin/python3) with NumPy, pytest and matplotlib, GNU make, and the sign-off
+command `signoff`, which judges every figure against the specification's limits. Only a run
+whose last line is SIGNOFF PASS is signed off. The other verdicts (OPEN, PARTIAL, FAIL) are
+not. .ci/run builds a Python environment with pytest and matplotlib on top of the machine's
+KLayout Python.
 
 ```
-make            # netlist the cells, draw the cdac, build the logic and convert at tt
+make            # netlist the cells, draw the cdac, route the logic and convert at tt
 make test       # script tests, layout rules, signoff run on every configuration, open items
+make model      # the model bench at tt
+make logic      # the logic testbench and reset test
+make plots      # redraw the datasheet plots from the last signoff run
 make crossings  # block benches and convert at the crossings, outside CI
 ```
 
-`make` prints the five codes of the typical corner. `make test` runs the tests of the
-measurement scripts (`make check`), measures the layout rules on the drawn cdac (`make rules`),
+`make build` netlists the cells, builds the d_cosim library, draws the cdac into build/layout
+and runs the OpenROAD flow of the SAR logic into build/flow (`make flow`). `make test` runs the
+tests of the linearity code and of the measurement scripts with pytest (`make check`), measures
+the layout rules on the drawn cdac and on the routed logic (`make rules`, `make rules-logic`),
 runs `signoff run` on signoff/huesar8.toml (the whole converter, which includes the locked
 limits signoff/huesar8.limits.toml) and on signoff/cdac.toml (the drawn cdac alone), and then
 prints signoff/pending. .ci/run builds everything from a clean clone and runs `make test`.
-`make layout` draws the cdac into build/layout, and `make plots` redraws the datasheet plots in
-doc/ from the last `signoff run` and the drawn cdac. The crossings and their results are described in doc/crossings.rst.
 
 ## Ports
 
@@ -100,33 +136,25 @@ doc/ from the last `signoff run` and the drawn cdac. The crossings and their res
 
 ## Using the converter
 
-A conversion takes ten clock cycles. The first sampling cycle starts at the second rising CLK edge
-after EN rises. VIN is tracked from the rising edge that starts a conversion (R0) and the sample
-is taken at the falling edge of the second cycle (F1), 750 ns later. The bottom plates stay on
-VIN until the next rising edge (R2), 250 ns after the sample.
-
-Hold VIN within 0.1 V of its sampled value from F1 until R2, and switch an input multiplexer
-only after R2. The top plate floats from F1, so a larger step moves TOP with it. A fall of 0.8 V
-drives TOP below ground, and the top switches then leak charge from VCM into the held sample
-(the inputstep testbench in the .ci/run of commit 16dacf6 shows both cases: a 0.1 V fall moves
-the sample by at most 0.012 LSB, and a 0.8 V fall by 21 LSB at ff_hot). The result of a
-conversion appears on DOUT at the R0 that starts the next one, and DONE is high for that one
-cycle after every conversion, also when the code is unchanged.
-
-When EN falls, the logic resets at once. Both top plates are then held at VCM, every bottom plate
-is grounded, the comparator rests in reset and the reference is off. The clock may keep running
-in power-down.
+A conversion takes ten clock cycles, and the first sample is taken 1 us after EN rises when EN
+rises just after a clock edge. Hold VIN within 0.1 V of its sampled value from the sampling
+instant (the falling clock edge of the second cycle) until the next rising edge. The result
+appears on DOUT with a one-cycle DONE pulse at the start of the next conversion. When EN falls,
+the converter resets at once and draws only leakage. doc/datasheet.rst gives the timing, the
+input and power-down rules and every figure.
 
 ## Files
 
 | Path | Contents |
 |---|---|
 | cells/ | leaf schematics (xschem), and the script that writes the regular cdac array |
-| layout/ | Magic script of the drawn cdac, its picture script and the layout rule script |
+| layout/ | Magic script of the drawn cdac and the layout rule script |
 | spice/ | upper levels, huesar8_core (analog) and huesar8 (with the logic) |
-| rtl/ | SAR logic and its d_cosim wrapper |
-| benches/ | ngspice testbenches |
+| rtl/ | SAR logic, its d_cosim wrapper and the real-number model huesar8_model |
+| model/ | NumPy linearity code, the model's testbench and its description |
+| flow/ | OpenROAD flow script of the SAR logic, its constraints and the fill step |
+| benches/ | ngspice testbenches and the command benches model, logic and flow |
 | signoff/ | sign-off configurations, locked limits and open items |
 | crossings/ | configuration of the crossing corners, run by `make crossings` |
-| tests/ | tests of the measurement scripts, their inputs (tests/cases/) and planted faults (tests/faults/) |
-| doc/ | layout, crossings, design review and design notes |
+| tests/ | pytest cases, the logic testbenches (tests/logic/), test inputs (tests/cases/) and planted faults (tests/faults/) |
+| doc/ | datasheet and its plot script, layout, SAR logic, crossings, design review and design notes |
