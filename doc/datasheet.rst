@@ -46,8 +46,8 @@ same commit. The plots are drawn from the outputs of that run by ``make plots``
 
 ngspice has no periodic noise analysis, and its devices make no noise in a transient. The
 comparator noise is therefore an estimate from a .noise analysis of the preamplifier, referred
-to its input, and every figure that depends on it (the SNDR and the model's codes) is marked as
-resting on that estimate.
+to its input, and every model figure that depends on it (SNDR, DNL, missing codes and agreement) is
+marked as resting on that estimate.
 
 Using the converter
 -------------------
@@ -223,13 +223,13 @@ Linearity and noise
      - ss_cold
      - ff_hot
      - Source
-   * - DNL over codes 1 to 254, ramp of 64 hits a code
+   * - DNL over codes 1 to 254, ramp of 64 hits a code (noise estimate)
      - +-0.5 LSB
      - -0.094 to 0.078 LSB
      - -0.078 to 0.062 LSB
      - -0.094 to 0.110 LSB
      - model
-   * - Missing codes
+   * - Missing codes (noise estimate)
      - 0
      - 0
      - 0
@@ -241,7 +241,7 @@ Linearity and noise
      - 48.3 dB
      - 49.2 dB
      - model
-   * - Largest code difference, model against transistors, five DC inputs
+   * - Largest code difference, model (noise estimate) against transistors, five DC inputs
      - 1 LSB
      - 1 LSB
      - 1 LSB
