@@ -27,6 +27,17 @@ OFFSET_WINDOW = 0.00625
 OFFSET_STEPS = 8
 
 
+# Supplies and references of the converter testbenches, through their source resistances
+SUPPLIES = [
+    "VDDA vdda 0 {vdd}",
+    "VDDD vddd 0 {vddd}",
+    "VREFSRC vref_src 0 {vref}",
+    "RREF vref_src vref 100",
+    "VCMSRC vcm_src 0 {vcm}",
+    "RCM vcm_src vcm 100",
+]
+
+
 class BenchError(Exception):
     pass
 
@@ -203,12 +214,7 @@ def offset(folder, vcm):
     # Bisect VIN on the MSB decision of the core, as the offset testbench does
     lines = deck_head("huesar8 model offset", ["spice/huesar8_core.spice"]) + [
         f".param vinlevel={vcm}",
-        "VDDA vdda 0 {vdd}",
-        "VDDD vddd 0 {vddd}",
-        "VREFSRC vref_src 0 {vref}",
-        "RREF vref_src vref 100",
-        "VCMSRC vcm_src 0 {vcm}",
-        "RCM vcm_src vcm 100",
+        *SUPPLIES,
         "VINSRC vin_src 0 {vinlevel}",
         "RIN vin_src vin 1k",
         "VCLK clk_src 0 PULSE(0 {vddd} 0.5u 1n 1n 249n 500n)",
@@ -301,12 +307,7 @@ def converter(folder):
     # Whole converter on the convert testbench's stimulus: a start-up conversion of 0.25 V, then the five levels
     lines = deck_head("huesar8 model converter", ["spice/huesar8_core.spice", "spice/huesar8.spice"]) + [
         f".model sar_logic_model d_cosim(simulation=\"{ROOT / 'build/cosim/sar_logic_cosim.so'}\" delay=1n)",
-        "VDDA vdda 0 {vdd}",
-        "VDDD vddd 0 {vddd}",
-        "VREFSRC vref_src 0 {vref}",
-        "RREF vref_src vref 100",
-        "VCMSRC vcm_src 0 {vcm}",
-        "RCM vcm_src vcm 100",
+        *SUPPLIES,
         "VCLK clk_src 0 PULSE(0 {vddd} 0.5u 1n 1n 249n 500n)",
         "RCLK clk_src clk 50",
         "VEN en_src 0 PWL(0 0 1.002u 0 1.003u {vddd})",
