@@ -151,7 +151,8 @@ module huesar8_model (
       end
       newer = older;
     end
-    return history_v[newer];
+    $fatal(1, "model: the input history does not reach back to %0.3f ns; the input changes too often", when);
+    return 0.0;
   endfunction
 
   // Sampled charge: the top plates leave VCM when SMPT falls

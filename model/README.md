@@ -9,6 +9,10 @@ converts to the upper code, as floor(256 VIN / VREF) does. The weights are TOP s
 VREF/256 for a VREF step of a bottom plate, so an ideal array has w_in 256 and w7..w0 of 128 down
 to 1.
 
+The model keeps the last 64 changes of VIN for the tracking delay and stops with an error when
+they do not reach back that far, so a testbench must not change VIN more often than every
+tau / 64.
+
 ## Parameter file
 
 You name the file with `+model_params=FILE` and the noise seed with `+model_seed=N` (default 1).
