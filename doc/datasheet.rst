@@ -145,7 +145,8 @@ Power-down
 When EN falls, the logic resets at once, in any cycle. Both top plates are then held at VCM,
 every bottom plate is grounded, the comparator rests in reset and the reference is off. The
 clock may keep running in power-down. A wake after any EN low time, even a pulse of 20 ns,
-restarts the reference cleanly.
+restarts the reference cleanly. Hold EN low while the supplies come up, because the logic is
+reset only by EN low, and its registers have no defined state before that.
 
 Performance
 -----------
