@@ -37,16 +37,22 @@ $(COSIM): rtl/sar_logic_cosim.v rtl/sar_logic.sv
 	@cd build/cosim && ngspice -b vlnggen ../../rtl/sar_logic_cosim.v ../../rtl/sar_logic.sv > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
 	@test -s $@ || { cat build/cosim/vlnggen.log; echo "no shared library built"; exit 1; }
 
-# Draw the split DAC in Magic and picture it for the documents
+# Draw each analog block in Magic, in a folder of its own
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT_CELLS := $(basename $(notdir $(wildcard layout/*.tcl)))
 
-.PHONY: layout plots
+.PHONY: layout plots $(addprefix layout-,$(LAYOUT_CELLS))
 
-layout:
-	@rm -rf build/layout && mkdir -p build/layout
-	@echo "drawing build/layout/cdac.gds with Magic"
-	@cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/cdac.tcl > cdac.log 2>&1 || { cat cdac.log; exit 1; }
-	@grep '^cdac written' build/layout/cdac.log && test -s build/layout/cdac.gds || { cat build/layout/cdac.log; echo "no cdac layout"; exit 1; }
+layout: $(addprefix layout-,$(LAYOUT_CELLS))
+
+# Magic writes rppd without EXTBlock, so the marks are added to every GDS after it.
+$(addprefix layout-,$(LAYOUT_CELLS)): layout-%:
+	@rm -rf build/layout/$* build/layout/$*.gds && mkdir -p build/layout/$*
+	@echo "drawing build/layout/$*.gds with Magic"
+	@cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/$*.tcl > $*.log 2>&1 || { cat $*.log; exit 1; }
+	@grep '^$* written' build/layout/$*/$*.log && test -s build/layout/$*/$*.gds || { cat build/layout/$*/$*.log; echo "no $* layout"; exit 1; }
+	@$(PYTHON_EXE) layout/resistor_marks.py build/layout/$*/$*.gds
+	@cp build/layout/$*/$*.gds build/layout/$*.gds
 
 # Redraw the datasheet plots from the last signoff run and the drawn cdac
 plots: layout
