@@ -14,8 +14,11 @@ UNIT = 5.6
 GROUPS = [("TOP", "B7", 8), ("TOP", "B6", 4), ("TOP", "B5", 2), ("TOP", "B4", 1), ("TOP", "BS", 1),
           ("TOPL", "B3", 8), ("TOPL", "B2", 4), ("TOPL", "B1", 2), ("TOPL", "B0", 1), ("TOPL", "VSS", 1)]
 
+# Attenuation units on TOP, drawn as the north row of the MSB ring
+ATTENUATION = 6
+
 # Two rings of 20 places, each with one place left open for the top plate exit
-DUMMIES = 38
+DUMMIES = 38 - ATTENUATION
 
 
 class Sheet:
@@ -73,10 +76,17 @@ def cdac(path, side):
                "LSB array weighs 1/16 with CpL (the TOPL top switch included), Cx and the B3..B0 coupling "
                "to TOP; drawn side set in layout/cdac.tcl", 1300, -10)
 
+    # attenuation
+    for index in range(ATTENUATION):
+        sheet.cmim(f"CA{index + 1}", 100 * index, 200 * len(GROUPS), UNIT, "TOP", "VSS")
+    sheet.text(f"Catt: {ATTENUATION} Cu from TOP to VSS, so that TOP stays above about 0.14 V at the MSB trial "
+               "after a 0.9 V sample and the top switch's TOP-side device does not leak into TOP at ff_hot; "
+               "input and bits are attenuated alike", -200, 200 * len(GROUPS) - 10)
+
     # dummy rings
     for index in range(DUMMIES):
         sheet.cmim(f"CD{index + 1}", 1200 + 100 * (index % 10), 400 + 200 * (index // 10), UNIT, "VSS", "VSS")
-    sheet.text("dummy rings, both plates on VSS, one device for every dummy in the layout", 1200, 330)
+    sheet.text("dummy rings less the attenuation row, both plates on VSS, one device for every dummy in the layout", 1200, 330)
     sheet.write(path)
 
 

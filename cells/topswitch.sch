@@ -10,18 +10,18 @@ C {devices/iopin.sym} -400 -360 0 0 {name=p2 lab=VSS}
 C {devices/iopin.sym} -400 -320 0 0 {name=p3 lab=TOP}
 C {devices/iopin.sym} -400 -280 0 0 {name=p4 lab=VCM}
 C {devices/ipin.sym} -400 -240 0 0 {name=p5 lab=SMPT}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN1 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=TOP}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=SMPT}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=mid1}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
-T {narrow on the TOP side: with TOP near 0 V at ff_hot this device sets the subthreshold leakage into TOP, and its dummy stays small} 40 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=MN2 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {TOP side: sets the leakage into TOP while holding, which Catt in the cdac keeps small by holding TOP above 0.14 V. Twice the 0.6u that met the ss_cold recovery without Catt, for 1.35 times the capacitance} 40 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=MN2 l=0.13u w=1.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 70 0 0 {name=l5 lab=mid1}
 C {devices/lab_pin.sym} -20 100 0 0 {name=l6 lab=SMPT}
 C {devices/lab_pin.sym} 20 130 0 0 {name=l7 lab=VCM}
 C {devices/lab_pin.sym} 20 100 0 0 {name=l8 lab=VSS}
-T {twice as wide on the VCM side: carries the ss_cold recovery and tracking current. A third device in series traps channel charge on the inner nodes} 40 90 0 0 0.2 0.2 {}
+T {1.5 times the TOP side: its source sits at VCM while TOP recovers from above, so it sets the ss_cold recovery and tracking current. A third device in series traps channel charge on the inner nodes} 40 90 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MP1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 -30 0 0 {name=l9 lab=TOP}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l10 lab=smptb}
@@ -33,13 +33,23 @@ C {devices/lab_pin.sym} 1020 -30 0 0 {name=l13 lab=TOP}
 C {devices/lab_pin.sym} 980 0 0 0 {name=l14 lab=smptb}
 C {devices/lab_pin.sym} 1020 30 0 0 {name=l15 lab=TOP}
 C {devices/lab_pin.sym} 1020 0 0 0 {name=l16 lab=VSS}
-T {half size dummy for MN1, split in two minimum units: for the same charge they tunnel less than half the gate current of one 0.3u device into TOP at ff_hot} 1040 -10 0 0 0.2 0.2 {}
+T {half size dummy for MN1, split in four minimum units: for the same charge they tunnel less gate current into TOP at ff_hot than fewer wide ones} 1040 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 100 0 0 {name=MD1b l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1020 70 0 0 {name=l33 lab=TOP}
 C {devices/lab_pin.sym} 980 100 0 0 {name=l34 lab=smptb}
 C {devices/lab_pin.sym} 1020 130 0 0 {name=l35 lab=TOP}
 C {devices/lab_pin.sym} 1020 100 0 0 {name=l36 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 200 0 0 {name=MD2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 300 0 0 {name=MD1c l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1020 270 0 0 {name=l37 lab=TOP}
+C {devices/lab_pin.sym} 980 300 0 0 {name=l38 lab=smptb}
+C {devices/lab_pin.sym} 1020 330 0 0 {name=l39 lab=TOP}
+C {devices/lab_pin.sym} 1020 300 0 0 {name=l40 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 400 0 0 {name=MD1d l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1020 370 0 0 {name=l41 lab=TOP}
+C {devices/lab_pin.sym} 980 400 0 0 {name=l42 lab=smptb}
+C {devices/lab_pin.sym} 1020 430 0 0 {name=l43 lab=TOP}
+C {devices/lab_pin.sym} 1020 400 0 0 {name=l44 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 200 0 0 {name=MD2 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1020 170 0 0 {name=l17 lab=VCM}
 C {devices/lab_pin.sym} 980 200 0 0 {name=l18 lab=smptb}
 C {devices/lab_pin.sym} 1020 230 0 0 {name=l19 lab=VCM}

@@ -56,7 +56,9 @@ proc mim_cell {name side} {
 # Draw one group of 4 x 4 units in a ring of dummies. Grid cell (i, j) has its
 # centre at (x0 + i * pitch, j * pitch); ring cells have i or j equal to 0 or 5.
 # The top plate leaves through the ring cell exit_i on row 2, which has no dummy.
-proc group {x0 nets exit_i bus_nets} {
+# With attenuation set, the north row of the ring joins the core top plate instead
+# of VSS, and its units, identical to the dummies, form Catt.
+proc group {x0 nets exit_i bus_nets {attenuation 0}} {
     global pitch unit_side tm1_width bus_width track_width placement
 
     set half_m5 [expr {$unit_side / 2.0 + 0.6}]
@@ -89,8 +91,13 @@ proc group {x0 nets exit_i bus_nets} {
         }
     }
 
-    # Mesh the core top plates on TopMetal1
+    # Mesh the core top plates on TopMetal1, and up into the attenuation row
     for {set i 1} {$i <= 4} {incr i} {
+        if {$attenuation} {
+            set x [expr {$x0 + $i * $pitch}]
+            rect m6 [expr {$x - $half_bar}] [expr {4 * $pitch + $half_tm1}] \
+                [expr {$x + $half_bar}] [expr {5 * $pitch - $half_tm1}]
+        }
         for {set j 1} {$j <= 4} {incr j} {
             set x [expr {$x0 + $i * $pitch}]
             set y [expr {$j * $pitch}]
@@ -130,6 +137,11 @@ proc group {x0 nets exit_i bus_nets} {
                     [expr {$x + $half_m5}] [expr {$y + $pitch - $half_m5}]
             }
             if {$exit || $next_exit} continue
+
+            # Keep the attenuation row's top plates off VSS: joined along the row, no tie down
+            set row_here [expr {$attenuation && $j == 5}]
+            set row_next [expr {$attenuation && $nj == 5}]
+            if {$row_here != $row_next} continue
             if {$di} {
                 rect m6 [expr {$x + $half_tm1}] [expr {$y - $half_bar}] \
                     [expr {$x + $pitch - $half_tm1}] [expr {$y + $half_bar}]
@@ -137,7 +149,9 @@ proc group {x0 nets exit_i bus_nets} {
                 rect m6 [expr {$x - $half_bar}] [expr {$y + $half_tm1}] \
                     [expr {$x + $half_bar}] [expr {$y + $pitch - $half_tm1}]
             }
-            patch via5 $gx $gy 0.62 0.62
+            if {!$row_here} {
+                patch via5 $gx $gy 0.62 0.62
+            }
         }
     }
 
@@ -214,7 +228,7 @@ set half_m5 [expr {$unit_side / 2.0 + 0.6}]
 set half_bar [expr {$tm1_width / 2.0}]
 
 # Draw the MSB group on TOP, exit to the east
-lassign [group 0 $msb_nets 5 {B7 B6 B5 B4 BS}] msb_inner exit_y
+lassign [group 0 $msb_nets 5 {B7 B6 B5 B4 BS} 1] msb_inner exit_y
 set msb_ring_east [expr {5 * $pitch + $half_m5}]
 
 # Place the bridge, bottom plate on TOP through a Metal5 tab
@@ -238,12 +252,15 @@ rect m6 [expr {$bridge_pad_east - 1.0}] [expr {$exit_y - $half_bar}] $lsb_inner 
 port_label TOPL m6 [expr {$lsb_ring_west - 1.0}] [expr {$exit_y - $half_bar}] \
     $lsb_ring_west [expr {$exit_y + $half_bar}]
 
-# Join the two dummy rings across the channel
+# Join the two dummy rings across the channel, on TopMetal1 only along the
+# bottom row, because the MSB ring's north row carries TOP
 foreach j {0 5} {
     set y [expr {$j * $pitch}]
     rect m5 $msb_ring_east [expr {$y - $half_m5}] $lsb_ring_west [expr {$y + $half_m5}]
-    rect m6 [expr {$msb_ring_east - 1.0}] [expr {$y - $half_bar}] \
-        [expr {$lsb_ring_west + 1.0}] [expr {$y + $half_bar}]
+    if {$j == 0} {
+        rect m6 [expr {$msb_ring_east - 1.0}] [expr {$y - $half_bar}] \
+            [expr {$lsb_ring_west + 1.0}] [expr {$y + $half_bar}]
+    }
 }
 port_label VSS m5 $msb_ring_east -1.0 $lsb_ring_west 1.0
 
