@@ -1,14 +1,14 @@
 * comparator testbench
 .include build/xschem/comparator.spice
+.include build/xschem/bias.spice
 
 * supplies
 Vdut vdd 0 {vdd}
 Vlogic vlogic 0 {vdd}
 
-* bias
-* The 1 uA source into one w=2u l=2u unit stands in for the bias cell.
-Ibias vlogic vbn 1u
-XMB vbn vbn 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
+* bias cell, enabled, on its own supply so that ipre_ua stays the comparator's
+Ven en 0 {vdd}
+Xbias vlogic 0 en vbn bias
 
 * clock
 Vclk clksrc 0 pulse(0 {vdd} 250n 1n 1n 249n 500n)
@@ -45,12 +45,12 @@ Rholdp vlogic xnoise.dp 1k noisy=0
 
 .control
 set num_threads=1
-save v(out) v(clkc) i(vdut) v(xdut.prep) v(xdut.pren) v(vdd)
+save v(out) v(clkc) i(vdut) v(xdut.prep) v(xdut.pren) v(vdd) v(vbn)
 
 * run the decisions
 echo "running eight decisions"
 tran 0.1n 4.3u 0 0.5n
-linearize v(out) v(clkc) i(vdut) v(vdd)
+linearize v(out) v(clkc) i(vdut) v(vdd) v(vbn)
 let supply = mean(v(vdd))
 set supply_value = $&supply
 let half = supply/2
@@ -106,6 +106,8 @@ let first = floor((2*period + 150n)/dt)
 let last = floor((2*period + 240n)/dt)
 let ipre_ua = -mean(i(vdut)[first,last])*1e6
 echo "ipre_ua = $&ipre_ua"
+let vbn_v = mean(v(vbn)[first,last])
+echo "VBN from the bias cell $&vbn_v V"
 
 * measure the preamp gain at 1 kHz with the latch in reset
 echo "running preamp gain"

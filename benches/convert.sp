@@ -90,7 +90,13 @@ end
 meas tran ivdda avg i(vdda) from=7u to=32u > /dev/null
 meas tran ivref avg i(vrefsrc) from=7u to=32u > /dev/null
 meas tran ivcm avg i(vcmsrc) from=7u to=32u > /dev/null
-let power_uw = -1e6 * (v(vdda)[0] * ivdda + v(vref_src)[0] * ivref + v(vcm_src)[0] * ivcm)
+let vdda_uw = -1e6 * v(vdda)[0] * ivdda
+let vref_uw = -1e6 * v(vref_src)[0] * ivref
+let vcm_uw = -1e6 * v(vcm_src)[0] * ivcm
+let power_uw = vdda_uw + vref_uw + vcm_uw
+echo "vdda_uw = $&vdda_uw"
+echo "vref_uw = $&vref_uw"
+echo "vcm_uw = $&vcm_uw"
 echo "power_uw = $&power_uw"
 
 * lowest plate voltages during conversions

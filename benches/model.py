@@ -273,9 +273,8 @@ def noise(folder):
     # Input-referred noise of a comparator copy held at the start of a decision, as the comparator testbench takes it
     lines = deck_head("huesar8 model comparator noise") + [
         "Vlogic vlogic 0 {vdd}",
-        "* a 1 uA source into one w=2u l=2u unit stands in for the bias cell",
-        "Ibias vlogic vbn 1u",
-        "XMB vbn vbn 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1",
+        "Ven en 0 {vdd}",
+        "Xbias vlogic 0 en vbn bias",
         "Vinp inpsrc 0 dc {vcm}",
         "Rinp inpsrc inp 100 noisy=0",
         "Vinn innsrc 0 dc {vcm} ac 1",

@@ -17,13 +17,18 @@ vcm vcm 0 {vcm}
 xcomp vdd 0 vcm vcm 0 vbn out comparator
 xout outb out vdd 0 sg13g2_buf_2
 
-* sense unit
+* sense units, one with its drain at VDD and one with its drain held at VBN
+* The second reads the current of the bias diode itself, at its own drain voltage. The
+* E source only copies VBN onto the sense drain and carries no current of the bias.
 vsense vdd sense 0
 xsense sense vbn 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
+ecopy copy 0 vbn 0 1
+vdiode copy diode 0
+xdiode diode vbn 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
 
 .control
 set num_threads=1
-save i(vsense) i(vcell)
+save i(vsense) i(vcell) i(vdiode)
 tran 1n 20.12u 0 5n
 
 * start windows, from edge start to end of run
@@ -72,6 +77,10 @@ let first_start = isense
 wrdata startup_current.txt first_start
 
 * report
+let idiode = -1
+meas tran idiode find i(vdiode) at=20.1u > /dev/null
+let idiode_ua = idiode * 1e6
+echo "reference current at the diode's own drain voltage $&idiode_ua uA"
 let iref_ua = final[1] * 1e6
 let settle_us = vecmax(settle)
 echo "iref_ua = $&iref_ua"

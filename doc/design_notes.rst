@@ -136,6 +136,47 @@ Droop with the extracted cdac
    The TOP dip at R2 costs -0.015 LSB there instead of -0.004 LSB, for the same reason, which is
    still inside its 0.05 LSB row. The row stays open with this figure.
 
+Droop at ff_hot, fourth attempt
+   The cause lay in TOP's level, not in the switch. TOP falls to about 0.03 V at the MSB trial
+   after a 0.9 V sample, so the TOP-side NMOS of the stack holds a VGS of only -0.03 V, and no
+   size of that device gives both the ss_cold recovery and a small subthreshold current. The fix
+   attenuates the DAC on TOP: six more units, Catt, from TOP to VSS. They are the north row of
+   the MSB group's ring, identical to the dummies around them, so the core sees the same ring
+   and the cell does not grow. Catt raises the capacitance on TOP by 1.35 times, and the input
+   and every bit are attenuated alike, so the transfer does not change. TOP's lowest level rises
+   to 0.137 V at every corner, a VGS of -0.14 V on the TOP-side device.
+
+   With the switch as it was (0.6 um on the TOP side, 1.2 um on the VCM side) the recovery at
+   ss_cold would rise in proportion to the capacitance. Widening the TOP-side device alone was
+   not enough, because while TOP recovers from above VCM the source of the stack is its VCM
+   side, whose overdrive does not depend on TOP. The sampling testbench at ss_cold and ff_hot,
+   with the extracted cdac holding Catt, gave these recoveries and droops for the two widths:
+
+   ============  ===========  ==================  ================
+   TOP side      VCM side     recovery, ss_cold   droop, ff_hot
+   ============  ===========  ==================  ================
+   0.8 um        1.2 um       159 ns              0.119 LSB
+   0.8 um        1.8 um       138 ns              0.126 LSB
+   1.0 um        1.6 um       122 ns              0.135 LSB
+   1.0 um        2.0 um       112.5 ns            0.140 LSB
+   1.2 um        1.8 um       103 ns              0.149 LSB
+   ============  ===========  ==================  ================
+
+   The last pair was kept, with its TOP-side dummy as four 0.15 um units (half of 1.2 um) and a
+   0.9 um dummy on the VCM side. The sampling testbench then gives a droop of 0.146 LSB at
+   ff_hot (0.799 LSB before), -0.007 LSB at ss_cold and -0.020 LSB at tt, a recovery of 103 ns
+   at ss_cold (109.5 ns before), a tracking spread of 6.9 ns at ss_cold (15.9 ns before, because
+   the wider stack also carries the tracking current) and a top dip of -0.0012 LSB at ff_hot.
+   The offset testbench reads -5.4 to 6.7 mV over its 20 samples at tt (sigma 3.4 mV, 2.66 mV
+   before), since the comparator's own offset is now divided by the attenuation. The convert
+   testbench gives errors of 0 to 1 LSB at tt and ff_hot and -1 to 0 LSB at ss_cold, with the
+   start-up conversion exact at the three corners (``signoff sim signoff/huesar8.toml`` of the
+   sampling, offset and convert benches at commit 129d698, schematic top switch).
+
+   The second candidate, the TOP-side gate held below VSS by a charge pump, would cost no
+   attenuation, but it needs a negative supply that the converter does not have, so it was left
+   for the 10-bit version, whose noise budget cannot pay for Catt.
+
 Power-down current at ff_hot
    The powerdown testbench read 1032 nA at ff_hot against the 1 uA stretch limit. A transient of
    the core held in power-down with each block on its own supply (a hand-run deck at ff_hot)

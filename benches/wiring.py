@@ -1,0 +1,92 @@
+#!/usr/bin/env python3
+# Extracted wiring loads of the drawn blocks
+
+import os
+import re
+import sys
+
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "a": 1e-18}
+
+# Nets whose wiring each block's budget limits
+NETS = {
+    "comparator": ["PREN", "PREP", "INN"],
+    "bias": ["VBN"],
+    "bpswitch": ["BOT"],
+    "topswitch": ["TOP"],
+}
+
+
+def number(text):
+    match = re.fullmatch(r"([-+0-9.eE]+)([a-zA-Z]*)", text)
+    if not match:
+        raise ValueError(f"not a number: {text}")
+    value = float(match.group(1))
+    unit = match.group(2).lower()
+    if unit.startswith("meg"):
+        return value * 1e6
+    return value * SUFFIX.get(unit[:1], 1.0) if unit else value
+
+
+def read_cell(path, cell):
+    lines = []
+    inside = False
+    with open(path) as netlist:
+        for raw in netlist:
+            words = raw.split()
+            if not words or words[0].startswith("*"):
+                continue
+            keyword = words[0].lower()
+            if keyword == ".subckt" and words[1] == cell:
+                inside = True
+            elif keyword == ".ends" and inside:
+                return lines
+            elif inside:
+                lines.append(words)
+    raise ValueError(f"no {cell} subcircuit in {path}")
+
+
+def wiring(lines):
+    # Sum the extracted capacitors on each net, whatever lies on their other end
+    loads = {}
+    nets = set()
+    for words in lines:
+        name = words[0].lower()
+        if name == "rsubstrate" or "untied_substrate" in words:
+            raise ValueError("the extracted substrate is the node untied_substrate, not VSS: "
+                             "the layout needs substrate ties on VSS")
+        if name.startswith("c"):
+            if len(words) < 4:
+                raise ValueError(f"capacitor without a value: {' '.join(words)}")
+            value = number(words[3]) * 1e15
+            for net in set(words[1:3]):
+                loads[net] = loads.get(net, 0.0) + value
+        nets.update(word for word in words[1:] if "=" not in word)
+    return loads, nets
+
+
+def main():
+    if len(sys.argv) != 2 or sys.argv[1] not in NETS:
+        raise ValueError(f"usage: wiring.py {{{'|'.join(NETS)}}}")
+    cell = sys.argv[1]
+    path = os.environ.get("SIGNOFF_NETLIST")
+    if not path:
+        raise ValueError("SIGNOFF_NETLIST is not set")
+    print(f"reading {cell} from {path}")
+
+    loads, nets = wiring(read_cell(path, cell))
+    for net in NETS[cell]:
+        if net not in nets:
+            raise ValueError(f"{net} is not a net of the extracted {cell}")
+        print(f"{net.lower()}_ff = {loads.get(net, 0.0):.4f}")
+
+    # Imbalance of the preamplifier outputs
+    if cell == "comparator":
+        print(f"pre_imbalance_ff = {loads.get('PREN', 0.0) - loads.get('PREP', 0.0):.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (OSError, ValueError) as error:
+        print(f"wiring: {error}", file=sys.stderr)
+        sys.exit(1)
