@@ -92,14 +92,6 @@ C {sg13g2_pr/rppd.sym} 420 300 0 0 {name=R2 w=0.5e-6 l=175e-6 model=rppd body=VS
 T {about 90k: gain 5 at ff_hot} 380 345 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 420 270 0 0 {name=l51 lab=VDD}
 C {devices/lab_pin.sym} 420 330 0 0 {name=l52 lab=PREP}
-C {sg13g2_pr/cap_cpara.sym} 160 300 0 0 {name=C1 model=cparasitic C=5f spiceprefix=X}
-T {wire estimate} 120 345 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 160 270 0 0 {name=l53 lab=PREN}
-C {devices/lab_pin.sym} 160 330 0 0 {name=l54 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 560 300 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
-T {wire estimate} 520 345 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 560 270 0 0 {name=l55 lab=PREP}
-C {devices/lab_pin.sym} 560 330 0 0 {name=l56 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 800 0 0 {name=M9 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {clock tail} 1060 845 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1120 770 0 0 {name=l57 lab=LTAIL}
