@@ -56,10 +56,6 @@ C {sg13g2_pr/rppd.sym} 600 -50 0 0 {name=R1 w=0.5e-6 l=95e-6 model=rppd body=VSS
 C {devices/lab_pin.sym} 600 -80 0 0 {name=l29 lab=NR}
 C {devices/lab_pin.sym} 600 -20 0 0 {name=l30 lab=NS}
 T {about 100k: 1 uA at tt} 640 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 200 -50 0 0 {name=C1 model=cparasitic C=50f spiceprefix=X}
-C {devices/lab_pin.sym} 200 -80 0 0 {name=l31 lab=VBN}
-C {devices/lab_pin.sym} 200 -20 0 0 {name=l32 lab=VSS}
-T {wire estimate, VBN route to comparator} 240 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 150 0 0 {name=MNS l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 120 0 0 {name=l33 lab=NS}
 C {devices/lab_pin.sym} 580 150 0 0 {name=l34 lab=EN}
