@@ -63,6 +63,8 @@ proc place {cell x y} {
 
 # Draw one kit transistor in a cell of its own, without vias or labels
 proc device {name kind params} {
+    global contact_of
+    dict set contact_of $name [expr {$kind eq "sg13_lv_pmos" ? "pdiffc" : "ndiffc"}]
     load $name -silent
     box values 0 0 0 0
     sg13g2::${kind}_draw [dict merge [sg13g2::${kind}_defaults] \
@@ -84,9 +86,8 @@ proc extent {cell layer} {
 # Place a transistor and note its terminals: drain column on the left,
 # source column on the right, gate pad above or below
 proc transistor {name cell x y} {
-    global pins
-    set contact [expr {[string index $cell 5] eq "p" ? "pdiffc" : "ndiffc"}]
-    lassign [extent $cell $contact] cx1 cy1 cx2 cy2
+    global pins contact_of
+    lassign [extent $cell [dict get $contact_of $cell]] cx1 cy1 cx2 cy2
     lassign [extent $cell polycont] gx1 gy1 gx2 gy2
     load bias
     place $cell $x $y
@@ -158,13 +159,32 @@ proc column_drop {name terminal net} {
 proc gate_drop {name net direction} {
     global pins
     lassign [dict get $pins $name G] x y
-    lassign [dict get $pins $name D] column_x y1 y2
-    if {$y > $y2} {
+    if {$y > [lindex [dict get $pins $name D] 2]} {
         rect m1 [expr {$x - 0.145}] [expr {$y - 0.08}] [expr {$x + 0.145}] [expr {$y + 0.3}]
     } else {
         rect m1 [expr {$x - 0.145}] [expr {$y - 0.3}] [expr {$x + 0.145}] [expr {$y + 0.08}]
     }
     via via1 $x $y $direction
+    drop $net $x $y
+}
+
+# Join two neighbours' columns on Metal1 at the first one's height
+proc column_link {first first_terminal second second_terminal} {
+    global pins column_width
+    lassign [dict get $pins $first $first_terminal] x1 y1 y2
+    set x2 [lindex [dict get $pins $second $second_terminal] 0]
+    rect m1 [expr {$x1 - $column_width / 2.0}] $y1 [expr {$x2 + $column_width / 2.0}] $y2
+}
+
+# Join two neighbours' gate pads on Metal1 and drop them to their bus
+# from a via half way
+proc gate_link {first second net} {
+    global pins
+    lassign [dict get $pins $first G] x1 y x1_left
+    lassign [dict get $pins $second G] x2 y x2_left x2_right
+    rect m1 $x1_left [expr {$y - 0.08}] $x2_right [expr {$y + 0.08}]
+    set x [expr {($x1 + $x2) / 2.0}]
+    via via1 $x $y h
     drop $net $x $y
 }
 
@@ -208,14 +228,14 @@ load bias -silent
 set pins {}
 set reach {}
 
-# Place the NMOS row: MKD1, dummy, A A B A A, dummy, MKD2 on a 3.2 um pitch
-set names {MKD1 DUMMY1 MN2a MN2b MN1 MN2c MN2d DUMMY2 MKD2}
+# Place the NMOS row: MKD1, dummy, A A B A A, dummy, MKD2 on a 3.2 um pitch.
+# The dummies have their gate pads below, so they are shifted to line up
+# their columns with the row.
+set dummy_shift [expr {[lindex [extent bias_n2 ndiffc] 1] - [lindex [extent bias_n2_dummy ndiffc] 1]}]
 set x 3.4
-foreach name $names {
+foreach name {MKD1 DUMMY1 MN2a MN2b MN1 MN2c MN2d DUMMY2 MKD2} {
     if {[string match DUMMY* $name]} {
-        # Shift the dummies down so their columns line up with the row
-        set shift [expr {[lindex [extent bias_n2 ndiffc] 1] - [lindex [extent bias_n2_dummy ndiffc] 1]}]
-        transistor $name bias_n2_dummy $x [expr {$row_n + $shift}]
+        transistor $name bias_n2_dummy $x [expr {$row_n + $dummy_shift}]
     } else {
         transistor $name bias_n2 $x $row_n
     }
@@ -274,20 +294,20 @@ foreach {name terminal} {MKD1 S MN1 S MKD2 S MNS S MEN2 S MND S MKN S} {
 # Short each dummy's columns and gate pad to the rail
 foreach name {DUMMY1 DUMMY2} {
     set x [lindex [dict get $pins $name D] 0]
-    rect m1 [expr {$x - 0.13}] $rail_vss [expr {$x + 2.51}] [expr {[lindex [dict get $pins $name D] 1] + 0.2}]
+    set x2 [lindex [dict get $pins $name S] 0]
+    rect m1 [expr {$x - 0.13}] $rail_vss [expr {$x2 + 0.13}] [expr {[lindex [dict get $pins $name D] 1] + 0.2}]
     column_to $name D $rail_vss
     column_to $name S $rail_vss
 }
 
 # Join the VBN gates of the row, MKD1 to MKD2, with MN1's drain as the diode
-set strap_y1 [lindex [dict get $pins MKD1 G] 1]
-set strap_y1 [expr {$strap_y1 - 0.08}]
-set strap_y2 [expr {$strap_y1 + 0.26}]
-rect m1 [lindex [dict get $pins MKD1 G] 2] $strap_y1 [lindex [dict get $pins MKD2 G] 3] $strap_y2
+set strap_y1 [expr {[lindex [dict get $pins MKD1 G] 1] - 0.08}]
+set strap_y [expr {$strap_y1 + 0.13}]
+rect m1 [lindex [dict get $pins MKD1 G] 2] $strap_y1 [lindex [dict get $pins MKD2 G] 3] [expr {$strap_y1 + 0.26}]
 column_to MN1 D $strap_y1
 set x [lindex [dict get $pins MN1 G] 0]
-via via1 $x [expr {($strap_y1 + $strap_y2) / 2.0}] h
-drop VBN $x [expr {($strap_y1 + $strap_y2) / 2.0}]
+via via1 $x $strap_y h
+drop VBN $x $strap_y
 
 # Drop the row's drains and sources to the channel
 column_drop MKD1 D KICK
@@ -305,42 +325,28 @@ column_drop MSV D VBP
 gate_drop MSV KICK h
 
 # Join MSV's source to the power-down switch's drain on NS
-lassign [dict get $pins MSV S] x1 y1 y2
-set x2 [lindex [dict get $pins MNS D] 0]
-rect m1 [expr {$x1 - 0.13}] $y1 [expr {$x2 + 0.13}] $y2
+column_link MSV S MNS D
 gate_drop MNS EN h
 
 # Join the stacked EN inverter pull-downs on ENS and on their gates
-lassign [dict get $pins MEN1 S] x1 y1 y2
-set x2 [lindex [dict get $pins MEN2 D] 0]
-rect m1 [expr {$x1 - 0.13}] $y1 [expr {$x2 + 0.13}] $y2
-lassign [dict get $pins MEN1 G] x1 y gx1
-lassign [dict get $pins MEN2 G] x2 y gx1 gx2
-rect m1 [lindex [dict get $pins MEN1 G] 2] [expr {$y - 0.08}] $gx2 [expr {$y + 0.08}]
-set x [expr {($x1 + $x2) / 2.0}]
-via via1 $x $y h
-drop EN $x $y
+column_link MEN1 S MEN2 D
+gate_link MEN1 MEN2 EN
 column_drop MEN1 D ENB
 
 # Join the ENB pulls on VBN and KICK at their gates
 column_drop MND D VBN
 column_drop MKN D KICK
-lassign [dict get $pins MND G] x1 y
-lassign [dict get $pins MKN G] x2 y gx1 gx2
-rect m1 [lindex [dict get $pins MND G] 2] [expr {$y - 0.08}] $gx2 [expr {$y + 0.08}]
-set x [expr {($x1 + $x2) / 2.0}]
-via via1 $x $y h
-drop ENB $x $y
+gate_link MND MKN ENB
 
 # Join the mirror gates to MP2's drains on VBP
 set strap_y2 [expr {[lindex [dict get $pins MP1a G] 1] + 0.08}]
-set strap_y1 [expr {$strap_y2 - 0.26}]
-rect m1 [lindex [dict get $pins MP1a G] 2] $strap_y1 [lindex [dict get $pins MP1b G] 3] $strap_y2
+set strap_y [expr {$strap_y2 - 0.13}]
+rect m1 [lindex [dict get $pins MP1a G] 2] [expr {$strap_y2 - 0.26}] [lindex [dict get $pins MP1b G] 3] $strap_y2
 column_to MP2a D $strap_y2
 column_to MP2b D $strap_y2
 set x [expr {([lindex [dict get $pins MP2a G] 0] + [lindex [dict get $pins MP2b G] 0]) / 2.0}]
-via via1 $x [expr {($strap_y1 + $strap_y2) / 2.0}] h
-drop VBP $x [expr {($strap_y1 + $strap_y2) / 2.0}]
+via via1 $x $strap_y h
+drop VBP $x $strap_y
 column_drop MP1a D VBN
 column_drop MP1b D VBN
 
@@ -400,9 +406,10 @@ lassign [dict get $pins MNS D] switch_x y1
 set switch_y [expr {$y1 + 0.2}]
 via via1 $switch_x $switch_y v
 set ns_y [expr {$rail_y1 - 0.5}]
-rect m2 [expr {$x - 0.105}] $y [expr {$x + 0.105}] [expr {$ns_y + 0.105}]
-rect m2 [expr {$switch_x - 0.105}] [expr {$ns_y - 0.105}] [expr {$x + 0.105}] [expr {$ns_y + 0.105}]
-rect m2 [expr {$switch_x - 0.105}] [expr {$ns_y - 0.105}] [expr {$switch_x + 0.105}] $switch_y
+set half [expr {$drop_width / 2.0}]
+rect m2 [expr {$x - $half}] $y [expr {$x + $half}] [expr {$ns_y + $half}]
+rect m2 [expr {$switch_x - $half}] [expr {$ns_y - $half}] [expr {$x + $half}] [expr {$ns_y + $half}]
+rect m2 [expr {$switch_x - $half}] [expr {$ns_y - $half}] [expr {$switch_x + $half}] $switch_y
 
 # Draw the channel buses on Metal3, VBN and EN out to the east edge
 dict for {net y} $bus_y {
