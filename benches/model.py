@@ -450,7 +450,8 @@ def main():
     print(f"  w_in {bit_weights['w_in']:.4f}, bit weights " + " ".join(f"{bit_weights[f'w{bit}']:.4f}" for bit in BITS))
     print("  tracking delay " + ", ".join(f"{delay * 1e9:.2f} ns at {level} V" for level, delay in taus))
     print(f"  MSB transition {transition * 1e3:.3f} mV, comparator offset {offset_v * 1e3:.4f} mV")
-    print(f"  comparator noise {noise_v * 1e6:.1f} uV rms (an estimate from .noise)")
+    print(f"  comparator noise {noise_v * 1e6:.1f} uV rms (an estimate from .noise), "
+          f"{noise_v * 256 / bit_weights['w_in'] * 1e6:.1f} uV referred to VIN through the attenuation on TOP")
     print("levels " + " ".join(f"{level} V" for level in LEVELS))
     print("  transistor codes " + " ".join(str(code) for code in transistor_codes[1:])
           + f" (start-up conversion {transistor_codes[0]})")

@@ -46,12 +46,14 @@ def read_cell(path, cell):
 
 
 def wiring(lines):
-    # Sum the extracted capacitors on each net, whatever lies on their other end
+    # Sum the extracted capacitors on each net, whatever lies on their other end. Net names are
+    # compared in upper case, because the extraction writes inner nets in lower case.
     loads = {}
     nets = set()
     for words in lines:
+        words = [words[0]] + [word if "=" in word else word.upper() for word in words[1:]]
         name = words[0].lower()
-        if name == "rsubstrate" or "untied_substrate" in words:
+        if name == "rsubstrate" or "UNTIED_SUBSTRATE" in words:
             raise ValueError("the extracted substrate is the node untied_substrate, not VSS: "
                              "the layout needs substrate ties on VSS")
         if name.startswith("c"):

@@ -45,6 +45,16 @@ class WiringScript(unittest.TestCase):
         self.assertAlmostEqual(figures["inn_ff"][0], 1.5, delta=1e-4)
         self.assertAlmostEqual(figures["pre_imbalance_ff"][0], 0.25, delta=1e-4)
 
+    def test_inner_nets_in_lower_case(self):
+        print("PREN and PREP written in lower case, as the extraction writes inner nets")
+        with tempfile.TemporaryDirectory() as folder:
+            path = variant(folder, "C0 PREN VSS 2.0f", "C0 pren VSS 2.0f")
+            path.write_text(path.read_text().replace("C3 PREP VSS", "C3 prep VSS").replace("X0 PREN", "X0 pren"))
+            status, figures = run_script("comparator", path)
+        self.assertEqual(status, 0)
+        self.assertAlmostEqual(figures["pren_ff"][0], 4.0, delta=1e-4)
+        self.assertAlmostEqual(figures["prep_ff"][0], 3.75, delta=1e-4)
+
     def test_imbalance_keeps_its_sign_both_ways(self):
         print("PREP loaded more than PREN")
         with tempfile.TemporaryDirectory() as folder:
