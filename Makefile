@@ -123,14 +123,21 @@ model: build
 	signoff sim signoff/huesar8.toml model --corner tt
 
 # Layout rules LU.b and wide-metal spacing
-GDS ?= build/layout/cdac.gds
+GDS ?=
 GDS_TOP ?=
 
 .PHONY: rules rules-logic rules-test
 
-# Measure the rules on a GDS (GDS=file, GDS_TOP=cell)
+# Measure the rules on every drawn block, or on one GDS (GDS=file, GDS_TOP=cell)
 rules:
+ifeq ($(GDS),)
+	@status=0; for cell in $(LAYOUT_CELLS); do \
+	  echo "== rules on build/layout/$$cell.gds"; \
+	  $(PYTHON_EXE) layout/rule_check.py build/layout/$$cell.gds --top $$cell || status=1; \
+	done; exit $$status
+else
 	$(PYTHON_EXE) layout/rule_check.py $(GDS) $(if $(GDS_TOP),--top $(GDS_TOP))
+endif
 
 # Measure the rules on the routed SAR logic
 rules-logic: flow

@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 # Datasheet plots
-# Writes doc/transfer_dnl.png, doc/spectrum.png, doc/startup.png and doc/cdac_layout.png from
-# the model and startup benches of the last `signoff run signoff/huesar8.toml` and from
-# build/layout/cdac.gds.
+# Writes doc/transfer_dnl.png, doc/spectrum.png, doc/startup.png and doc/CELL_layout.png from
+# the model and startup benches of the last `signoff run signoff/huesar8.toml` and from the
+# drawn blocks in build/layout.
 
 import argparse
 import os
@@ -20,20 +20,39 @@ sys.path.insert(0, str(ROOT))
 
 DOC = ROOT / "doc"
 RUNS = ROOT / "build" / "signoff" / "huesar8" / "spec"
-GDS = ROOT / "build" / "layout" / "cdac.gds"
+LAYOUTS = ROOT / "build" / "layout"
 CORNERS = ("tt", "ss_cold", "ff_hot")
 
 SINE_CYCLES = 1945
 SAMPLE_RATE = 200e3
 
-# Layers of the layout picture, bottom to top, with colour and stipple
-LAYOUT_LAYERS = {
+# Layers of the layout pictures, bottom to top, with colour and stipple
+MIM_LAYERS = {
     (1, 0): ("Activ", 0x707070, 0),
     (30, 0): ("Metal3", 0x1f4fd0, 0),
     (50, 0): ("Metal4", 0x10a040, 0),
     (67, 0): ("Metal5", 0xd09020, 1),
     (36, 0): ("MIM", 0xd03030, 5),
     (126, 0): ("TopMetal1", 0x6a2ca0, 9),
+}
+DEVICE_LAYERS = {
+    (31, 0): ("NWell", 0xc0c0a0, 1),
+    (1, 0): ("Activ", 0x40a040, 0),
+    (5, 0): ("GatPoly", 0xd03030, 0),
+    (128, 0): ("PolyRes", 0xf08080, 5),
+    (8, 0): ("Metal1", 0x1f4fd0, 9),
+    (10, 0): ("Metal2", 0xd09020, 9),
+    (30, 0): ("Metal3", 0x6a2ca0, 9),
+    (50, 0): ("Metal4", 0x10a0a0, 9),
+}
+
+# Drawn blocks, picture width in pixels and layers
+BLOCKS = {
+    "cdac": (900, MIM_LAYERS),
+    "comparator": (600, DEVICE_LAYERS),
+    "bias": (700, DEVICE_LAYERS),
+    "bpswitch": (600, DEVICE_LAYERS),
+    "topswitch": (500, DEVICE_LAYERS),
 }
 
 
@@ -126,26 +145,27 @@ def plot_startup(runs):
     save(figure, "startup.png")
 
 
-def plot_layout():
+def plot_layout(cell):
     import klayout.lay as lay
 
+    width, layers = BLOCKS[cell]
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "true")
     view.set_config("text-color", "#000000")
-    index = view.load_layout(str(need(GDS)), True)
+    index = view.load_layout(str(need(LAYOUTS / f"{cell}.gds")), True)
     view.max_hier()
 
-    # Draw only the routing and MIM layers, each with its own colour
+    # Draw only the chosen layers, each with its own colour
     view.clear_layers()
     layout = view.cellview(index).layout()
     for layer_index in layout.layer_indexes():
         info = layout.get_info(layer_index)
         key = (info.layer, info.datatype)
-        if key not in LAYOUT_LAYERS:
+        if key not in layers:
             continue
-        name, colour, stipple = LAYOUT_LAYERS[key]
+        name, colour, stipple = layers[key]
         props = lay.LayerPropertiesNode()
         props.source = f"{info.layer}/{info.datatype}@1"
         props.name = name
@@ -154,9 +174,12 @@ def plot_layout():
         props.dither_pattern = stipple
         view.insert_layer(view.end_layers(), props)
 
+    # Keep the picture's aspect that of the cell
     view.zoom_fit()
-    path = DOC / "cdac_layout.png"
-    view.save_image(str(path), 900, 420)
+    box = view.cellview(index).cell.dbbox()
+    height = max(200, round(width * box.height() / box.width()) + 20)
+    path = DOC / f"{cell}_layout.png"
+    view.save_image(str(path), width, height)
     print(f"wrote {path}, {os.path.getsize(path)} bytes")
 
 
@@ -173,7 +196,8 @@ def main():
     if args.only in (None, "startup"):
         plot_startup(args.runs)
     if args.only in (None, "layout"):
-        plot_layout()
+        for cell in BLOCKS:
+            plot_layout(cell)
 
 
 if __name__ == "__main__":
