@@ -1,0 +1,239 @@
+# Top switch layout
+
+# Paint one rectangle, corners in um
+proc rect {layer x1 y1 x2 y2} {
+    box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+    paint $layer
+}
+
+# Paint a rectangle centred on a point
+proc patch {layer x y width height} {
+    rect $layer [expr {$x - $width / 2.0}] [expr {$y - $height / 2.0}] \
+        [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
+}
+
+# Put a port label on a rectangle of metal
+proc port_label {name layer x1 y1 x2 y2} {
+    box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+    label $name c $layer
+    select area label
+    port make
+    select clear
+}
+
+# Draw one kit MOS in a cell of its own, poly heads on one side only, and
+# return where its channel, diffusion contacts and poly contacts lie
+proc device {name kind w l nf heads} {
+    load $name -silent
+    box values 0 0 0 0
+    set top [expr {$heads eq "top"}]
+    sg13g2::sg13_lv_${kind}_draw [dict merge [sg13g2::sg13_lv_${kind}_defaults] \
+        [list w $w l $l nf $nf guard 0 topc $top botc [expr {!$top}] \
+             viasrc 0 viadrn 0 viagate 0 doports 0]]
+    save $name
+
+    set found {}
+    foreach {key layer} [list channel $kind contacts [string index $kind 0]dc heads pc] {
+        select top cell
+        select clear
+        select area $layer
+        dict set found $key [select bbox]
+        select clear
+    }
+    dict set found nf $nf
+    dict set found l $l
+    return $found
+}
+
+# Place a device with its channel centred on a point; return the x of each
+# source or drain column and each gate, the y of the poly heads and the half
+# height of the diffusion contacts
+proc place {name shape x y} {
+    lassign [dict get $shape channel] cx1 cy1 cx2 cy2
+    lassign [dict get $shape contacts] dx1 dy1 dx2 dy2
+    lassign [dict get $shape heads] hx1 hy1 hx2 hy2
+    set nf [dict get $shape nf]
+    set l [dict get $shape l]
+    set ox [expr {$x - ($cx1 + $cx2) / 2.0}]
+    set oy [expr {$y - ($cy1 + $cy2) / 2.0}]
+    box values [format %.3fum $ox] [format %.3fum $oy] [format %.3fum $ox] [format %.3fum $oy]
+    getcell $name child 0 0
+
+    set columns {}
+    set first [expr {$dx1 + 0.08}]
+    set pitch [expr {($dx2 - $dx1 - 0.16) / $nf}]
+    for {set k 0} {$k <= $nf} {incr k} {
+        lappend columns [expr {$ox + $first + $k * $pitch}]
+    }
+    set gates {}
+    for {set k 0} {$k < $nf} {incr k} {
+        lappend gates [expr {$ox + $cx1 + $l / 2.0 + $k * $pitch}]
+    }
+    return [dict create columns $columns gates $gates \
+        head_y [expr {$oy + ($hy1 + $hy2) / 2.0}] half [expr {($dy2 - $dy1) / 2.0}]]
+}
+
+# Put one Via1 cut on a point; the metal around it is drawn with the wires
+proc via1 {x y} {
+    patch via1 $x $y 0.2 0.2
+}
+
+# Remove old cells first, because load would read them back and draw over them
+set cells {topswitch_stack topswitch_dummy_top topswitch_dummy_vcm topswitch_helper
+    topswitch_inv_n topswitch_inv_p topswitch}
+foreach name $cells {
+    file delete -force $name.mag
+}
+
+# Draw the devices. The stack is one strip of 0.6 um fingers, MN1 two of them
+# around a shared TOP drain and MN2 three, so TOP has a single drain in it.
+set stack [device topswitch_stack nmos 0.6 0.13 5 top]
+set dummy_top [device topswitch_dummy_top nmos 0.15 0.13 4 bottom]
+set dummy_vcm [device topswitch_dummy_vcm nmos 0.9 0.13 1 bottom]
+set inv_n [device topswitch_inv_n nmos 0.3 0.13 1 top]
+set helper [device topswitch_helper pmos 0.15 0.13 1 top]
+set inv_p [device topswitch_inv_p pmos 0.6 0.13 1 bottom]
+
+load topswitch -silent
+
+# Set the cell outline and the rows (um)
+set width 8.8
+set height 4.8
+set row_n 1.6
+set row_p 3.4
+set wire 0.26
+
+# Place the NMOS row: TOP dummies, stack, VCM dummy, inverter
+set md1 [place topswitch_dummy_top $dummy_top 1.6 $row_n]
+set mn [place topswitch_stack $stack 4.675 $row_n]
+set md2 [place topswitch_dummy_vcm $dummy_vcm 6.8 $row_n]
+set mni [place topswitch_inv_n $inv_n 8.0 $row_n]
+
+# Place the PMOS row: helper above the stack, inverter above its NMOS
+set mp1 [place topswitch_helper $helper 4.195 $row_p]
+set mpi [place topswitch_inv_p $inv_p 8.0 $row_p]
+
+# Join the five TOP diffusions of the dummy strip above its poly ends, so that
+# no TOP metal lies over the dummy gates and adds to their charge on TOP
+set md1_columns [dict get $md1 columns]
+set md1_west [expr {[lindex $md1_columns 0] - 0.13}]
+set md1_east [expr {[lindex $md1_columns end] + 0.13}]
+set top_y [expr {$row_n + 0.465}]
+foreach x $md1_columns {
+    rect m1 [expr {$x - 0.13}] [expr {$row_n - 0.08}] [expr {$x + 0.13}] [expr {$top_y + 0.105}]
+}
+rect m1 $md1_west [expr {$top_y - 0.105}] $md1_east [expr {$top_y + 0.105}]
+
+# Draw the stack columns; mid1 runs down to a bar under the strip
+set mn_columns [dict get $mn columns]
+set mn_half [dict get $mn half]
+set mid1_y [expr {$row_n - 0.55}]
+foreach x $mn_columns net {mid1 TOP mid1 VCM mid1 VCM} {
+    if {$net eq "mid1"} {
+        rect m1 [expr {$x - 0.13}] [expr {$mid1_y - 0.1}] [expr {$x + 0.13}] [expr {$row_n + $mn_half}]
+    } else {
+        rect m1 [expr {$x - 0.13}] [expr {$row_n - $mn_half}] [expr {$x + 0.13}] [expr {$row_n + $mn_half}]
+        via1 $x $row_n
+    }
+}
+rect m1 [expr {[lindex $mn_columns 0] - 0.13}] [expr {$mid1_y - 0.1}] \
+    [expr {[lindex $mn_columns 4] + 0.13}] [expr {$mid1_y + 0.1}]
+
+# Draw the helper columns down below the PMOS row; TOP drops straight onto the
+# stack's TOP column, VCM turns east first to keep its Metal2 clear of TOP
+lassign [dict get $mp1 columns] mp1_top mp1_vcm
+set drop_y [expr {$row_p - 0.33}]
+set top_column [lindex $mn_columns 1]
+set vcm_column [lindex $mn_columns 3]
+rect m1 [expr {$mp1_top - 0.13}] [expr {$drop_y - 0.15}] [expr {$mp1_top + 0.13}] [expr {$row_p + 0.08}]
+via1 $mp1_top $drop_y
+rect m1 [expr {$mp1_vcm - 0.13}] [expr {$drop_y - 0.15}] [expr {$mp1_vcm + 0.13}] [expr {$row_p + 0.08}]
+rect m1 [expr {$mp1_vcm - 0.13}] [expr {$drop_y - 0.15}] [expr {$vcm_column + 0.15}] [expr {$drop_y + 0.15}]
+via1 $vcm_column $drop_y
+
+# Run TOP on Metal2 from the west edge over the dummy bar, then down to the
+# shared drain of the stack and up to the helper
+rect m2 0 [expr {$top_y - $wire / 2.0}] [expr {$top_column + $wire / 2.0}] [expr {$top_y + $wire / 2.0}]
+rect m2 [expr {$top_column - $wire / 2.0}] [expr {$row_n - 0.16}] \
+    [expr {$top_column + $wire / 2.0}] [expr {$drop_y + 0.15}]
+via1 [lindex $md1_columns 1] $top_y
+via1 [lindex $md1_columns 3] $top_y
+
+# Run VCM on Metal2 from the helper over the stack to the VCM dummy
+set md2_columns [dict get $md2 columns]
+set md2_half [dict get $md2 half]
+foreach x $md2_columns {
+    rect m1 [expr {$x - 0.13}] [expr {$row_n - $md2_half}] [expr {$x + 0.13}] [expr {$row_n + $md2_half}]
+    via1 $x $row_n
+}
+set vcm_west [expr {$vcm_column - 0.15}]
+set vcm_east [expr {[lindex $md2_columns 1] + 0.15}]
+rect m2 $vcm_west [expr {$row_n - $wire / 2.0}] $vcm_east [expr {$row_n + $wire / 2.0}]
+rect m2 [expr {$vcm_column - $wire / 2.0}] [expr {$row_n - $wire / 2.0}] \
+    [expr {$vcm_column + $wire / 2.0}] [expr {$drop_y + 0.15}]
+
+# Strap the stack gates to the inverter input and on to the east edge for SMPT
+set smpt_y1 [expr {[dict get $mn head_y] - 0.08}]
+set smpt_y2 [expr {$row_n + 0.8}]
+set mn_gates [dict get $mn gates]
+rect m1 [expr {[lindex $mn_gates 0] - 0.13}] $smpt_y1 [expr {[lindex $mn_gates end] + 0.13}] $smpt_y2
+rect m1 [expr {[lindex $mn_gates 0] - 0.13}] [expr {$smpt_y2 - 0.2}] $width $smpt_y2
+set inv_x [lindex [dict get $mni gates] 0]
+rect m1 [expr {$inv_x - 0.13}] [expr {[dict get $mni head_y] - 0.08}] \
+    [expr {$inv_x + 0.13}] [expr {[dict get $mpi head_y] + 0.08}]
+
+# Join the dummy gates and the helper gate to the inverter output (smptb):
+# Metal2 under the NMOS row, Metal2 up to the PMOS row, Metal1 to the helper
+set smptb_y [expr {$row_n - 0.67}]
+set md1_gates [dict get $md1 gates]
+set md1_head [dict get $md1 head_y]
+rect m1 [expr {[lindex $md1_gates 0] - 0.13}] [expr {$md1_head - 0.08}] \
+    [expr {[lindex $md1_gates end] + 0.13}] [expr {$md1_head + 0.08}]
+set tab_x [lindex $md1_columns 2]
+rect m1 [expr {$tab_x - 0.145}] [expr {$smptb_y - 0.15}] [expr {$tab_x + 0.145}] [expr {$md1_head + 0.08}]
+via1 $tab_x $smptb_y
+
+lassign [dict get $mni columns] out_x vss_x
+set md2_gate [lindex [dict get $md2 gates] 0]
+set md2_head [dict get $md2 head_y]
+rect m1 [expr {$md2_gate - 0.13}] [expr {$md2_head - 0.08}] [expr {$out_x + 0.13}] [expr {$md2_head + 0.08}]
+rect m1 [expr {$out_x - 0.145}] [expr {$smptb_y - 0.15}] [expr {$out_x + 0.145}] [expr {$smptb_y + 0.15}]
+rect m1 [expr {$out_x - 0.13}] [expr {$smptb_y - 0.15}] [expr {$out_x + 0.13}] [expr {$row_n + 0.08}]
+via1 $out_x $smptb_y
+
+rect m2 [expr {$tab_x - 0.15}] [expr {$smptb_y - $wire / 2.0}] [expr {$out_x + 0.15}] [expr {$smptb_y + $wire / 2.0}]
+rect m2 [expr {$out_x - $wire / 2.0}] [expr {$smptb_y - $wire / 2.0}] [expr {$out_x + $wire / 2.0}] [expr {$row_p + 0.15}]
+via1 $out_x $row_p
+
+set mp1_head [dict get $mp1 head_y]
+set mp1_gate [lindex [dict get $mp1 gates] 0]
+rect m1 [expr {$mp1_gate - 0.13}] [expr {$mp1_head - 0.08}] [expr {$out_x + 0.13}] [expr {$mp1_head + 0.08}]
+rect m1 [expr {$out_x - 0.13}] [expr {$row_p - 0.23}] [expr {$out_x + 0.13}] [expr {$mp1_head + 0.08}]
+
+# Tie the substrate along the south edge (VSS) and the n-well along the north edge (VDD)
+rect psd 0.1 0.05 [expr {$width - 0.1}] 0.35
+rect psc 0.17 0.12 [expr {$width - 0.17}] 0.28
+rect m1 0 0 $width 0.4
+rect nwell 0 [expr {$row_p - 0.65}] $width $height
+rect nsd 0.35 [expr {$height - 0.7}] [expr {$width - 0.35}] [expr {$height - 0.4}]
+rect nsc 0.42 [expr {$height - 0.63}] [expr {$width - 0.42}] [expr {$height - 0.47}]
+rect m1 0 [expr {$height - 0.71}] $width [expr {$height - 0.39}]
+
+# Run the inverter sources to the rails
+rect m1 [expr {$vss_x - 0.13}] 0.4 [expr {$vss_x + 0.13}] [expr {$row_n + 0.08}]
+set vdd_x [lindex [dict get $mpi columns] 1]
+rect m1 [expr {$vdd_x - 0.13}] [expr {$row_p - 0.23}] [expr {$vdd_x + 0.13}] [expr {$height - 0.71}]
+
+# Label the ports; TOP leaves on the west edge
+port_label TOP m2 0 [expr {$top_y - $wire / 2.0}] 0.3 [expr {$top_y + $wire / 2.0}]
+port_label VCM m2 $vcm_west [expr {$row_n - $wire / 2.0}] $vcm_east [expr {$row_n + $wire / 2.0}]
+port_label SMPT m1 [expr {$width - 0.3}] [expr {$smpt_y2 - 0.2}] $width $smpt_y2
+port_label VSS m1 0 0 $width 0.4
+port_label VDD m1 0 [expr {$height - 0.71}] $width [expr {$height - 0.39}]
+
+# Write the layout
+select top cell
+save topswitch
+gds write topswitch.gds
+puts "topswitch written, bounding box [box values] um"
+quit -noprompt
