@@ -45,9 +45,9 @@ proc device {name kind w l nf heads} {
     return $found
 }
 
-# Place a device with its channel centred on a point; return the x of each
+# Place a device with its channel centred on a point. Return the x of each
 # source or drain column and each gate, the y of the poly heads and the half
-# height of the diffusion contacts
+# height of the diffusion contacts.
 proc place {name shape x y} {
     lassign [dict get $shape channel] cx1 cy1 cx2 cy2
     lassign [dict get $shape contacts] dx1 dy1 dx2 dy2
@@ -73,7 +73,7 @@ proc place {name shape x y} {
         head_y [expr {$oy + ($hy1 + $hy2) / 2.0}] half [expr {($dy2 - $dy1) / 2.0}]]
 }
 
-# Put one Via1 cut on a point; the metal around it is drawn with the wires
+# Put one Via1 cut on a point
 proc via1 {x y} {
     patch via1 $x $y 0.2 0.2
 }
@@ -124,7 +124,7 @@ foreach x $md1_columns {
 }
 rect m1 $md1_west [expr {$top_y - 0.105}] $md1_east [expr {$top_y + 0.105}]
 
-# Draw the stack columns; mid1 runs down to a bar under the strip
+# Draw the stack columns and join mid1 under the strip
 set mn_columns [dict get $mn columns]
 set mn_half [dict get $mn half]
 set mid1_y [expr {$row_n - 0.55}]
@@ -139,8 +139,8 @@ foreach x $mn_columns net {mid1 TOP mid1 VCM mid1 VCM} {
 rect m1 [expr {[lindex $mn_columns 0] - 0.13}] [expr {$mid1_y - 0.1}] \
     [expr {[lindex $mn_columns 4] + 0.13}] [expr {$mid1_y + 0.1}]
 
-# Draw the helper columns down below the PMOS row; TOP drops straight onto the
-# stack's TOP column, VCM turns east first to keep its Metal2 clear of TOP
+# Draw the helper columns down below the PMOS row. TOP drops straight onto the
+# stack's TOP column, and VCM turns east first to keep its Metal2 away from TOP.
 lassign [dict get $mp1 columns] mp1_top mp1_vcm
 set drop_y [expr {$row_p - 0.33}]
 set top_column [lindex $mn_columns 1]
@@ -182,8 +182,7 @@ set inv_x [lindex [dict get $mni gates] 0]
 rect m1 [expr {$inv_x - 0.13}] [expr {[dict get $mni head_y] - 0.08}] \
     [expr {$inv_x + 0.13}] [expr {[dict get $mpi head_y] + 0.08}]
 
-# Join the dummy gates and the helper gate to the inverter output (smptb):
-# Metal2 under the NMOS row, Metal2 up to the PMOS row, Metal1 to the helper
+# Strap the TOP dummy gates (smptb) and drop a tab for Metal2
 set smptb_y [expr {$row_n - 0.67}]
 set md1_gates [dict get $md1 gates]
 set md1_head [dict get $md1 head_y]
@@ -193,6 +192,7 @@ set tab_x [lindex $md1_columns 2]
 rect m1 [expr {$tab_x - 0.145}] [expr {$smptb_y - 0.15}] [expr {$tab_x + 0.145}] [expr {$md1_head + 0.08}]
 via1 $tab_x $smptb_y
 
+# Join the VCM dummy gate to the inverter output
 lassign [dict get $mni columns] out_x vss_x
 set md2_gate [lindex [dict get $md2 gates] 0]
 set md2_head [dict get $md2 head_y]
@@ -201,10 +201,12 @@ rect m1 [expr {$out_x - 0.145}] [expr {$smptb_y - 0.15}] [expr {$out_x + 0.145}]
 rect m1 [expr {$out_x - 0.13}] [expr {$smptb_y - 0.15}] [expr {$out_x + 0.13}] [expr {$row_n + 0.08}]
 via1 $out_x $smptb_y
 
+# Run smptb in Metal2 under the NMOS row and up to the PMOS row
 rect m2 [expr {$tab_x - 0.15}] [expr {$smptb_y - $wire / 2.0}] [expr {$out_x + 0.15}] [expr {$smptb_y + $wire / 2.0}]
 rect m2 [expr {$out_x - $wire / 2.0}] [expr {$smptb_y - $wire / 2.0}] [expr {$out_x + $wire / 2.0}] [expr {$row_p + 0.15}]
 via1 $out_x $row_p
 
+# Join the helper gate to the inverter output
 set mp1_head [dict get $mp1 head_y]
 set mp1_gate [lindex [dict get $mp1 gates] 0]
 rect m1 [expr {$mp1_gate - 0.13}] [expr {$mp1_head - 0.08}] [expr {$out_x + 0.13}] [expr {$mp1_head + 0.08}]
@@ -224,7 +226,7 @@ rect m1 [expr {$vss_x - 0.13}] 0.4 [expr {$vss_x + 0.13}] [expr {$row_n + 0.08}]
 set vdd_x [lindex [dict get $mpi columns] 1]
 rect m1 [expr {$vdd_x - 0.13}] [expr {$row_p - 0.23}] [expr {$vdd_x + 0.13}] [expr {$height - 0.71}]
 
-# Label the ports; TOP leaves on the west edge
+# Label the ports, TOP on the west edge
 port_label TOP m2 0 [expr {$top_y - $wire / 2.0}] 0.3 [expr {$top_y + $wire / 2.0}]
 port_label VCM m2 $vcm_west [expr {$row_n - $wire / 2.0}] $vcm_east [expr {$row_n + $wire / 2.0}]
 port_label SMPT m1 [expr {$width - 0.3}] [expr {$smpt_y2 - 0.2}] $width $smpt_y2
