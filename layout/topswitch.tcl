@@ -79,15 +79,16 @@ proc via1 {x y} {
 }
 
 # Remove old cells first, because load would read them back and draw over them
-set cells {topswitch_stack topswitch_dummy_top topswitch_dummy_vcm topswitch_helper
-    topswitch_inv_n topswitch_inv_p topswitch}
+set cells {topswitch_top_side topswitch_vcm_side topswitch_dummy_top topswitch_dummy_vcm
+    topswitch_helper topswitch_inv_n topswitch_inv_p topswitch}
 foreach name $cells {
     file delete -force $name.mag
 }
 
-# Draw the devices. The stack is one strip of 0.6 um fingers, MN1 two of them
-# around a shared TOP drain and MN2 three, so TOP has a single drain in it.
-set stack [device topswitch_stack nmos 0.6 0.13 5 top]
+# Draw the devices. MN1 and MN2 stay single fingers as in the schematic, because
+# narrower fingers are weaker per um at ss_cold and slow the TOP recovery.
+set top_side [device topswitch_top_side nmos 1.2 0.13 1 top]
+set vcm_side [device topswitch_vcm_side nmos 1.8 0.13 1 top]
 set dummy_top [device topswitch_dummy_top nmos 0.15 0.13 4 bottom]
 set dummy_vcm [device topswitch_dummy_vcm nmos 0.9 0.13 1 bottom]
 set inv_n [device topswitch_inv_n nmos 0.3 0.13 1 top]
@@ -97,93 +98,68 @@ set inv_p [device topswitch_inv_p pmos 0.6 0.13 1 bottom]
 load topswitch -silent
 
 # Set the cell outline and the rows (um)
-set width 8.8
-set height 4.8
-set row_n 1.6
-set row_p 3.4
+set width 7.55
+set height 5.25
+set row_n 1.9
+set row_p 3.85
 set wire 0.26
 
-# Place the NMOS row: TOP dummies, stack, VCM dummy, inverter
+# Place the NMOS row: TOP dummies, MN1, MN2, VCM dummy, inverter
 set md1 [place topswitch_dummy_top $dummy_top 1.6 $row_n]
-set mn [place topswitch_stack $stack 4.675 $row_n]
-set md2 [place topswitch_dummy_vcm $dummy_vcm 6.8 $row_n]
-set mni [place topswitch_inv_n $inv_n 8.0 $row_n]
+set mn1 [place topswitch_top_side $top_side 3.555 $row_n]
+set mn2 [place topswitch_vcm_side $vcm_side 4.605 $row_n]
+set md2 [place topswitch_dummy_vcm $dummy_vcm 5.655 $row_n]
+set mni [place topswitch_inv_n $inv_n 6.805 $row_n]
 
-# Place the PMOS row: helper above the stack, inverter above its NMOS
-set mp1 [place topswitch_helper $helper 4.195 $row_p]
-set mpi [place topswitch_inv_p $inv_p 8.0 $row_p]
+# Place the PMOS row: helper above MN1, inverter above its NMOS
+set mp1 [place topswitch_helper $helper 3.585 $row_p]
+set mpi [place topswitch_inv_p $inv_p 6.805 $row_p]
 
-# Join the five TOP diffusions of the dummy strip above its poly ends, so that
-# no TOP metal lies over the dummy gates and adds to their charge on TOP
+# Join the five TOP diffusions of the dummy strip and the MN1 drain above the
+# dummy poly ends, so that no TOP metal lies over the dummy gates
 set md1_columns [dict get $md1 columns]
-set md1_west [expr {[lindex $md1_columns 0] - 0.13}]
-set md1_east [expr {[lindex $md1_columns end] + 0.13}]
-set top_y [expr {$row_n + 0.465}]
+lassign [dict get $mn1 columns] top_x mid1_x
+set top_y [expr {$row_n + 0.445}]
 foreach x $md1_columns {
-    rect m1 [expr {$x - 0.13}] [expr {$row_n - 0.08}] [expr {$x + 0.13}] [expr {$top_y + 0.105}]
+    rect m1 [expr {$x - 0.13}] [expr {$row_n - 0.08}] [expr {$x + 0.13}] [expr {$top_y + 0.115}]
 }
-rect m1 $md1_west [expr {$top_y - 0.105}] $md1_east [expr {$top_y + 0.105}]
+rect m1 [expr {[lindex $md1_columns 0] - 0.13}] [expr {$top_y - 0.115}] [expr {$top_x + 0.13}] [expr {$top_y + 0.115}]
 
-# Draw the stack columns and join mid1 under the strip
-set mn_columns [dict get $mn columns]
-set mn_half [dict get $mn half]
-set mid1_y [expr {$row_n - 0.55}]
-foreach x $mn_columns net {mid1 TOP mid1 VCM mid1 VCM} {
-    if {$net eq "mid1"} {
-        rect m1 [expr {$x - 0.13}] [expr {$mid1_y - 0.1}] [expr {$x + 0.13}] [expr {$row_n + $mn_half}]
-    } else {
-        rect m1 [expr {$x - 0.13}] [expr {$row_n - $mn_half}] [expr {$x + 0.13}] [expr {$row_n + $mn_half}]
-        via1 $x $row_n
-    }
-}
-rect m1 [expr {[lindex $mn_columns 0] - 0.13}] [expr {$mid1_y - 0.1}] \
-    [expr {[lindex $mn_columns 4] + 0.13}] [expr {$mid1_y + 0.1}]
+# Join mid1 between MN1 and MN2, and VCM from MN2 over the VCM dummy
+lassign [dict get $mn2 columns] mid1_east vcm_x
+lassign [dict get $md2 columns] md2_west md2_east
+rect m1 [expr {$mid1_x - 0.13}] [expr {$row_n - 0.15}] [expr {$mid1_east + 0.13}] [expr {$row_n + 0.15}]
+rect m1 [expr {$vcm_x - 0.13}] [expr {$row_n - 0.15}] [expr {$md2_east + 0.13}] [expr {$row_n + 0.15}]
 
-# Draw the helper columns down below the PMOS row. TOP drops straight onto the
-# stack's TOP column, and VCM turns east first to keep its Metal2 away from TOP.
+# Bring TOP up to Metal2 at the west edge
+via1 [lindex $md1_columns 1] $top_y
+rect m2 0 [expr {$top_y - $wire / 2.0}] [expr {[lindex $md1_columns 1] + 0.17}] [expr {$top_y + $wire / 2.0}]
+
+# Drop the helper's TOP and VCM columns to MN1's drain and MN2's source in Metal2
 lassign [dict get $mp1 columns] mp1_top mp1_vcm
 set drop_y [expr {$row_p - 0.33}]
-set top_column [lindex $mn_columns 1]
-set vcm_column [lindex $mn_columns 3]
 rect m1 [expr {$mp1_top - 0.13}] [expr {$drop_y - 0.15}] [expr {$mp1_top + 0.13}] [expr {$row_p + 0.08}]
 via1 $mp1_top $drop_y
+via1 $top_x [expr {$row_n + 0.3}]
+rect m2 [expr {$top_x - $wire / 2.0}] [expr {$row_n + 0.15}] [expr {$top_x + $wire / 2.0}] [expr {$drop_y + 0.15}]
 rect m1 [expr {$mp1_vcm - 0.13}] [expr {$drop_y - 0.15}] [expr {$mp1_vcm + 0.13}] [expr {$row_p + 0.08}]
-rect m1 [expr {$mp1_vcm - 0.13}] [expr {$drop_y - 0.15}] [expr {$vcm_column + 0.15}] [expr {$drop_y + 0.15}]
-via1 $vcm_column $drop_y
+rect m1 [expr {$mp1_vcm - 0.13}] [expr {$drop_y - 0.15}] [expr {$vcm_x + 0.15}] [expr {$drop_y + 0.15}]
+via1 $vcm_x $drop_y
+via1 $vcm_x [expr {$row_n + 0.6}]
+rect m2 [expr {$vcm_x - $wire / 2.0}] [expr {$row_n + 0.45}] [expr {$vcm_x + $wire / 2.0}] [expr {$drop_y + 0.15}]
 
-# Run TOP on Metal2 from the west edge over the dummy bar, then down to the
-# shared drain of the stack and up to the helper
-rect m2 0 [expr {$top_y - $wire / 2.0}] [expr {$top_column + $wire / 2.0}] [expr {$top_y + $wire / 2.0}]
-rect m2 [expr {$top_column - $wire / 2.0}] [expr {$row_n - 0.16}] \
-    [expr {$top_column + $wire / 2.0}] [expr {$drop_y + 0.15}]
-via1 [lindex $md1_columns 1] $top_y
-via1 [lindex $md1_columns 3] $top_y
-
-# Run VCM on Metal2 from the helper over the stack to the VCM dummy
-set md2_columns [dict get $md2 columns]
-set md2_half [dict get $md2 half]
-foreach x $md2_columns {
-    rect m1 [expr {$x - 0.13}] [expr {$row_n - $md2_half}] [expr {$x + 0.13}] [expr {$row_n + $md2_half}]
-    via1 $x $row_n
-}
-set vcm_west [expr {$vcm_column - 0.15}]
-set vcm_east [expr {[lindex $md2_columns 1] + 0.15}]
-rect m2 $vcm_west [expr {$row_n - $wire / 2.0}] $vcm_east [expr {$row_n + $wire / 2.0}]
-rect m2 [expr {$vcm_column - $wire / 2.0}] [expr {$row_n - $wire / 2.0}] \
-    [expr {$vcm_column + $wire / 2.0}] [expr {$drop_y + 0.15}]
-
-# Strap the stack gates to the inverter input and on to the east edge for SMPT
-set smpt_y1 [expr {[dict get $mn head_y] - 0.08}]
-set smpt_y2 [expr {$row_n + 0.8}]
-set mn_gates [dict get $mn gates]
-rect m1 [expr {[lindex $mn_gates 0] - 0.13}] $smpt_y1 [expr {[lindex $mn_gates end] + 0.13}] $smpt_y2
-rect m1 [expr {[lindex $mn_gates 0] - 0.13}] [expr {$smpt_y2 - 0.2}] $width $smpt_y2
+# Strap the MN1 and MN2 gates to both inverter gates and on to the east edge for SMPT
+set smpt_y1 [expr {[dict get $mn2 head_y] - 0.08}]
+set smpt_y2 [expr {$smpt_y1 + 0.2}]
+set mn1_gate [lindex [dict get $mn1 gates] 0]
 set inv_x [lindex [dict get $mni gates] 0]
+rect m1 [expr {$mn1_gate - 0.13}] $smpt_y1 $width $smpt_y2
+rect m1 [expr {$mn1_gate - 0.13}] [expr {[dict get $mn1 head_y] - 0.08}] [expr {$mn1_gate + 0.13}] $smpt_y2
 rect m1 [expr {$inv_x - 0.13}] [expr {[dict get $mni head_y] - 0.08}] \
     [expr {$inv_x + 0.13}] [expr {[dict get $mpi head_y] + 0.08}]
 
 # Strap the TOP dummy gates (smptb) and drop a tab for Metal2
-set smptb_y [expr {$row_n - 0.67}]
+set smptb_y [expr {$row_n - 1.0}]
 set md1_gates [dict get $md1 gates]
 set md1_head [dict get $md1 head_y]
 rect m1 [expr {[lindex $md1_gates 0] - 0.13}] [expr {$md1_head - 0.08}] \
@@ -197,7 +173,6 @@ lassign [dict get $mni columns] out_x vss_x
 set md2_gate [lindex [dict get $md2 gates] 0]
 set md2_head [dict get $md2 head_y]
 rect m1 [expr {$md2_gate - 0.13}] [expr {$md2_head - 0.08}] [expr {$out_x + 0.13}] [expr {$md2_head + 0.08}]
-rect m1 [expr {$out_x - 0.145}] [expr {$smptb_y - 0.15}] [expr {$out_x + 0.145}] [expr {$smptb_y + 0.15}]
 rect m1 [expr {$out_x - 0.13}] [expr {$smptb_y - 0.15}] [expr {$out_x + 0.13}] [expr {$row_n + 0.08}]
 via1 $out_x $smptb_y
 
@@ -217,21 +192,21 @@ rect psd 0.1 0.05 [expr {$width - 0.1}] 0.35
 rect psc 0.17 0.12 [expr {$width - 0.17}] 0.28
 rect m1 0 0 $width 0.4
 rect nwell 0 [expr {$row_p - 0.65}] $width $height
-rect nsd 0.35 [expr {$height - 0.7}] [expr {$width - 0.35}] [expr {$height - 0.4}]
-rect nsc 0.42 [expr {$height - 0.63}] [expr {$width - 0.42}] [expr {$height - 0.47}]
-rect m1 0 [expr {$height - 0.71}] $width [expr {$height - 0.39}]
+rect nsd 0.35 [expr {$height - 0.65}] [expr {$width - 0.35}] [expr {$height - 0.35}]
+rect nsc 0.42 [expr {$height - 0.58}] [expr {$width - 0.42}] [expr {$height - 0.42}]
+rect m1 0 [expr {$height - 0.7}] $width [expr {$height - 0.3}]
 
 # Run the inverter sources to the rails
 rect m1 [expr {$vss_x - 0.13}] 0.4 [expr {$vss_x + 0.13}] [expr {$row_n + 0.08}]
 set vdd_x [lindex [dict get $mpi columns] 1]
-rect m1 [expr {$vdd_x - 0.13}] [expr {$row_p - 0.23}] [expr {$vdd_x + 0.13}] [expr {$height - 0.71}]
+rect m1 [expr {$vdd_x - 0.13}] [expr {$row_p - 0.23}] [expr {$vdd_x + 0.13}] [expr {$height - 0.7}]
 
 # Label the ports, TOP on the west edge
 port_label TOP m2 0 [expr {$top_y - $wire / 2.0}] 0.3 [expr {$top_y + $wire / 2.0}]
-port_label VCM m2 $vcm_west [expr {$row_n - $wire / 2.0}] $vcm_east [expr {$row_n + $wire / 2.0}]
-port_label SMPT m1 [expr {$width - 0.3}] [expr {$smpt_y2 - 0.2}] $width $smpt_y2
+port_label VCM m2 [expr {$vcm_x - $wire / 2.0}] [expr {$drop_y - 0.15}] [expr {$vcm_x + $wire / 2.0}] [expr {$drop_y + 0.15}]
+port_label SMPT m1 [expr {$width - 0.3}] $smpt_y1 $width $smpt_y2
 port_label VSS m1 0 0 $width 0.4
-port_label VDD m1 0 [expr {$height - 0.71}] $width [expr {$height - 0.39}]
+port_label VDD m1 0 [expr {$height - 0.7}] $width [expr {$height - 0.3}]
 
 # Write the layout
 select top cell
