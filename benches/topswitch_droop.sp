@@ -35,6 +35,10 @@ if abs(top_start - 0.137) > 1e-3
   echo "TOP started at $&top_start V, not at 0.137 V"
   quit 1
 end
+if top_end < 0
+  echo "no TOP level at 4 us"
+  quit 1
+end
 echo "TOP starts at $&top_start V and ends at $&top_end V"
 
 * C/(16 Cu) = 23.4/16 = 1.4625
