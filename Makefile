@@ -39,7 +39,7 @@ $(COSIM): rtl/sar_logic_cosim.v rtl/sar_logic.sv
 
 # Draw each analog block in Magic, in a folder of its own
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUT_CELLS := $(basename $(notdir $(wildcard layout/*.tcl)))
+LAYOUT_CELLS := $(filter-out paint,$(basename $(notdir $(wildcard layout/*.tcl))))
 
 .PHONY: layout plots $(addprefix layout-,$(LAYOUT_CELLS))
 

@@ -1,5 +1,8 @@
 # Bias reference layout
 
+# Load the painting procedures
+source [file join [file dirname [file normalize [info script]]] paint.tcl]
+
 # Set the rows from the bottom up: ring, resistor, VSS rail, NMOS row,
 # channel buses, PMOS row and VDD rail (um)
 set ring_bottom 0.4
@@ -33,27 +36,6 @@ set drop_width 0.21
 set via_long 0.29
 set bus_width 0.3
 set column_width 0.26
-
-# Paint one rectangle, corners in um
-proc rect {layer x1 y1 x2 y2} {
-    box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    paint $layer
-}
-
-# Paint a rectangle centred on a point
-proc patch {layer x y width height} {
-    rect $layer [expr {$x - $width / 2.0}] [expr {$y - $height / 2.0}] \
-        [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
-}
-
-# Put a port label on a rectangle of metal
-proc port_label {name layer x1 y1 x2 y2} {
-    box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    label $name c $layer
-    select area label
-    port make
-    select clear
-}
 
 # Place a subcell with its origin on a point
 proc place {cell x y} {

@@ -1,25 +1,7 @@
 # Bottom-plate switch layout
 
-# Paint one rectangle, corners in um
-proc rect {layer x1 y1 x2 y2} {
-    box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    paint $layer
-}
-
-# Paint a rectangle centred on a point
-proc patch {layer x y width height} {
-    rect $layer [expr {$x - $width / 2.0}] [expr {$y - $height / 2.0}] \
-        [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
-}
-
-# Put a port label on a rectangle of metal
-proc port_label {name layer x1 y1 x2 y2} {
-    box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    label $name c $layer
-    select area label
-    port make
-    select clear
-}
+# Load the painting procedures
+source [file join [file dirname [file normalize [info script]]] paint.tcl]
 
 # Draw one kit MOS in a cell of its own, without poly contacts, and return
 # where its channel and diffusion contacts lie

@@ -1,5 +1,8 @@
 # Split DAC layout
 
+# Load the painting procedures
+source [file join [file dirname [file normalize [info script]]] paint.tcl]
+
 # Set the pitch, bridge side and common-centroid placement (top row first)
 set pitch 7.2
 set unit_side 5.6
@@ -17,27 +20,6 @@ set lsb_nets {8 B3 4 B2 2 B1 1 B0 S VSS}
 set tm1_width 1.64
 set bus_width 0.4
 set track_width 0.4
-
-# Paint one rectangle, corners in um
-proc rect {layer x1 y1 x2 y2} {
-    box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    paint $layer
-}
-
-# Paint a rectangle centred on a point
-proc patch {layer x y width height} {
-    rect $layer [expr {$x - $width / 2.0}] [expr {$y - $height / 2.0}] \
-        [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
-}
-
-# Put a port label on a rectangle of metal
-proc port_label {name layer x1 y1 x2 y2} {
-    box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    label $name c $layer
-    select area label
-    port make
-    select clear
-}
 
 # Place a subcell centred on a point
 proc place {cell x y} {
