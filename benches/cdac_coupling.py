@@ -2,42 +2,13 @@
 # Split DAC couplings from the extracted netlist
 
 import os
-import re
 import sys
 
-SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "a": 1e-18}
+from extracted import number, read_subcircuit
+
 MSB_UNITS = {"B7": 8, "B6": 4, "B5": 2, "B4": 1, "BS": 1}
 LSB_UNITS = {"B3": 8, "B2": 4, "B1": 2, "B0": 1}
 GROUND = {"VSS", "0"}
-
-
-def number(text):
-    match = re.fullmatch(r"([-+0-9.eE]+)([a-zA-Z]*)", text)
-    if not match:
-        raise ValueError(f"not a number: {text}")
-    value = float(match.group(1))
-    unit = match.group(2).lower()
-    if unit.startswith("meg"):
-        return value * 1e6
-    return value * SUFFIX.get(unit[:1], 1.0) if unit else value
-
-
-def read_cdac(path):
-    lines = []
-    inside = False
-    with open(path) as netlist:
-        for raw in netlist:
-            words = raw.split()
-            if not words:
-                continue
-            keyword = words[0].lower()
-            if keyword == ".subckt" and words[1] == "cdac":
-                inside = True
-            elif keyword == ".ends" and inside:
-                return lines
-            elif inside and not keyword.startswith("*"):
-                lines.append(words)
-    raise SystemExit(f"no cdac subcircuit in {path}")
 
 
 def main():
@@ -50,7 +21,7 @@ def main():
     # substrate that no tie joins to VSS is refused, not counted as ground.
     wiring = {}
     devices = {}
-    for words in read_cdac(path):
+    for words in read_subcircuit(path, "cdac"):
         name = words[0].lower()
         if name == "rsubstrate" or "untied_substrate" in words:
             raise SystemExit(

@@ -2,10 +2,9 @@
 # Extracted wiring loads of the drawn blocks
 
 import os
-import re
 import sys
 
-SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "a": 1e-18}
+from extracted import number, read_subcircuit
 
 # Nets whose wiring each block's budget limits
 NETS = {
@@ -14,35 +13,6 @@ NETS = {
     "bpswitch": ["BOT"],
     "topswitch": ["TOP"],
 }
-
-
-def number(text):
-    match = re.fullmatch(r"([-+0-9.eE]+)([a-zA-Z]*)", text)
-    if not match:
-        raise ValueError(f"not a number: {text}")
-    value = float(match.group(1))
-    unit = match.group(2).lower()
-    if unit.startswith("meg"):
-        return value * 1e6
-    return value * SUFFIX.get(unit[:1], 1.0) if unit else value
-
-
-def read_cell(path, cell):
-    lines = []
-    inside = False
-    with open(path) as netlist:
-        for raw in netlist:
-            words = raw.split()
-            if not words or words[0].startswith("*"):
-                continue
-            keyword = words[0].lower()
-            if keyword == ".subckt" and words[1] == cell:
-                inside = True
-            elif keyword == ".ends" and inside:
-                return lines
-            elif inside:
-                lines.append(words)
-    raise ValueError(f"no {cell} subcircuit in {path}")
 
 
 def wiring(lines):
@@ -75,7 +45,7 @@ def main():
         raise ValueError("SIGNOFF_NETLIST is not set")
     print(f"reading {cell} from {path}")
 
-    loads, nets = wiring(read_cell(path, cell))
+    loads, nets = wiring(read_subcircuit(path, cell))
     for net in NETS[cell]:
         if net not in nets:
             raise ValueError(f"{net} is not a net of the extracted {cell}")
