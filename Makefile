@@ -68,10 +68,22 @@ check:
 	$(PYTHON_EXE) -m pytest -v tests
 
 # Test the scripts, measure the layout rules, sign off every configuration and print the open items
+# The converter's run is the long one, and its faults leave most cores idle, so the
+# block configurations run beside it on two cores. Each log is printed whole at the end.
+MAIN_CONFIG := signoff/huesar8.toml
+BLOCK_CONFIGS := $(filter-out $(MAIN_CONFIG),$(CONFIGS))
+
 test: build check rules rules-logic
-	@status=0; for config in $(CONFIGS); do \
+	@rm -rf build/test && mkdir -p build/test; status=0; \
+	echo "== signoff run $(MAIN_CONFIG), and beside it $(BLOCK_CONFIGS)"; \
+	signoff run $(MAIN_CONFIG) > build/test/huesar8.log 2>&1 & main=$$!; \
+	for config in $(BLOCK_CONFIGS); do \
+	  signoff run $$config -j 2 > build/test/$$(basename $$config .toml).log 2>&1 || status=1; \
+	done; \
+	wait $$main || status=1; \
+	for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
-	  signoff run $$config || status=1; \
+	  cat build/test/$$(basename $$config .toml).log; \
 	done; \
 	$(MAKE) --no-print-directory pending; exit $$status
 

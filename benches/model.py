@@ -57,15 +57,21 @@ def deck_head(title, extra=()):
     return lines + [f".include {ROOT / name}" for name in extra]
 
 
-def run_spice(folder, name, lines):
-    # Run one deck and collect the lines it prints as "result NAME VALUE"
+def start_spice(folder, name, lines):
+    # Start one deck in the background; finish_spice collects what it printed as "result NAME VALUE"
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text("\n".join(lines) + "\n.end\n")
     print(f"running ngspice on {deck.name}", flush=True)
-    with open(log, "w") as output:
-        status = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=output,
-                                stderr=subprocess.STDOUT).returncode
+    output = open(log, "w")
+    process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+    return process, output, deck, log
+
+
+def finish_spice(run):
+    process, output, deck, log = run
+    status = process.wait()
+    output.close()
     text = log.read_text(errors="replace")
     if status != 0:
         raise BenchError(f"ngspice failed on {deck.name} (exit {status}), see {log}")
@@ -83,6 +89,10 @@ def run_spice(folder, name, lines):
         if not math.isfinite(results[key]):
             raise BenchError(f"{deck.name}: {key} is {value}")
     return results
+
+
+def run_spice(folder, name, lines):
+    return finish_spice(start_spice(folder, name, lines))
 
 
 def need(results, deck, *keys):
@@ -302,7 +312,7 @@ def noise(folder):
     return value
 
 
-def converter(folder):
+def start_converter(folder):
     # Whole converter on the convert testbench's stimulus: a start-up conversion of 0.25 V, then the five levels
     lines = deck_head("huesar8 model converter", ["spice/huesar8_core.spice", "spice/huesar8.spice"]) + [
         f".model sar_logic_model d_cosim(simulation=\"{ROOT / 'build/cosim/sar_logic_cosim.so'}\" delay=1n)",
@@ -336,7 +346,11 @@ def converter(folder):
             f"echo \"result code_{index} $&result\"",
         ]
     lines.append(".endc")
-    results = run_spice(folder, "converter", lines)
+    return start_spice(folder, "converter", lines)
+
+
+def finish_converter(run):
+    results = finish_spice(run)
     need(results, "converter", "tend")
     if results["tend"] < 32.5e-6 * 0.999:
         raise BenchError(f"converter: the transient stopped at {results['tend']} s")
@@ -394,12 +408,21 @@ def main():
     lsb = vref / 256
     print(f"model bench at {corner} in {folder}")
 
-    # Measure the blocks
-    bit_weights = weights(folder, vref)
-    taus = tracking(folder, vcm)
-    transition = offset(folder, vcm)
-    noise_v = noise(folder)
-    transistor_codes = converter(folder)
+    # Measure the blocks while the whole converter runs beside them, because its transient takes longest.
+    # If a block deck fails, the converter is stopped before the error is raised.
+    converter_run = start_converter(folder)
+    try:
+        bit_weights = weights(folder, vref)
+        taus = tracking(folder, vcm)
+        transition = offset(folder, vcm)
+        noise_v = noise(folder)
+    except BaseException:
+        process, output = converter_run[:2]
+        process.kill()
+        process.wait()
+        output.close()
+        raise
+    transistor_codes = finish_converter(converter_run)
 
     # Refer the MSB transition to the comparator input through the measured weights
     offset_v = (bit_weights["w7"] * vref - bit_weights["w_in"] * transition) / 256

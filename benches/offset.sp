@@ -39,17 +39,21 @@ XBD0 d0 0 vddd 0 sg13g2_buf_2
 XCORE vdda 0 vin vref vcm en clk dec smp smpt d7 d6 d5 d4 d3 d2 d1 d0 comp huesar8_core
 XBCOMP compb comp vddd 0 sg13g2_buf_2
 
+* A 1 TOhm shunt on every node gets every mismatch sample through the R2 edge, where one
+* draw stopped with the time step too small on VREF. It leaks 0.45 pA from a node at VCM.
+.option rshunt=1e12
+
 .control
 set num_threads=1
 
 * Start from zero with uic, because the DC operating point of the floating plates fails to converge
 save comp vddd
 
-* bisect VIN on the MSB decision, a fixed count of steps from +-50 mV
-let low = 0.4
-let high = 0.5
+* bisect VIN on the MSB decision, eight steps from +-25 mV to a resolution of 0.2 mV
+let low = 0.425
+let high = 0.475
 let step = 0
-while step < 11
+while step < 8
   let middle = (low + high) / 2
   alterparam vinlevel = $&middle
   reset

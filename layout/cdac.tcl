@@ -6,7 +6,7 @@ source [file join [file dirname [file normalize [info script]]] paint.tcl]
 # Set the pitch, bridge side and common-centroid placement (top row first)
 set pitch 7.2
 set unit_side 5.6
-set bridge_side 5.84
+set bridge_side 5.85
 set placement {
     {4 8 2 8}
     {8 4 8 1}
