@@ -242,6 +242,9 @@ def offset(folder, vcm):
         *[f"XBD{bit} d{bit} 0 vddd 0 sg13g2_buf_2" for bit in range(7)],
         "XCORE vdda 0 vin vref vcm en clk dec smp smpt d7 d6 d5 d4 d3 d2 d1 d0 comp huesar8_core",
         "XBCOMP compb comp vddd 0 sg13g2_buf_2",
+        # A 1 TOhm shunt on every node gets each bisection step through the R2 edge, where a
+        # step stopped with the time step too small on VREF. It leaks 0.45 pA from a node at VCM.
+        ".option rshunt=1e12",
         ".control",
         "set num_threads=1",
         "save comp vddd",
