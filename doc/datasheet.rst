@@ -5,13 +5,17 @@ huesar8 is an 8-bit, 200 kS/s successive-approximation ADC on IHP SG13G2, delive
 for the housekeeping channel of a power-management chip. The channel wakes the converter,
 converts a scaled rail or the die-temperature voltage over 0 to 0.9 V, and puts it back into
 power-down. It runs from 1.08 to 1.32 V over -40 to 125 C, from a 0.9 V reference, a 0.45 V
-common mode and a 2 MHz clock, and draws about 10 uW while converting at the typical corner.
+common mode and a 2 MHz clock, and draws about 10.5 uW while converting at the typical corner.
+Every analog block is drawn, and every figure of the converter is simulated with all of them
+extracted from their layouts.
 
 The input is sampled onto the bottom plates of the MSB side of a split capacitor DAC while both
 top plates are held at the common mode. The DAC then steps through the trial codes, and a
 clocked comparator (a resistively loaded preamplifier and a StrongARM latch) compares the
 MSB-side top plate with the common mode. The two 4-bit arrays are joined by a bridge capacitor,
-sized from the extracted parasitics of the drawn DAC, which sets the weight of the LSB array. A
+sized from the extracted parasitics of the drawn DAC, which sets the weight of the LSB array.
+An attenuation capacitor of six units on the MSB-side top plate keeps that plate above about
+0.14 V while the sample is held, so the top switch does not leak into it at 125 C. A
 beta-multiplier reference biases the comparator and starts by itself when EN rises.
 
 Where the figures come from
@@ -26,22 +30,24 @@ Every figure in this datasheet names its source and its run.
    * - Source
      - Meaning
    * - extracted
-     - Transistor-level ngspice simulation of the whole converter or a block, in which the cdac
-       is the drawn layout extracted by Magic (capacitance only) and every other block is its
-       schematic netlist with junction areas and estimated wire loads.
-   * - schematic
-     - Transistor-level ngspice simulation of blocks that are not drawn, from their schematic
-       netlists.
+     - Transistor-level ngspice simulation of the whole converter or a block, in which all five
+       analog blocks (cdac, comparator, bias, bottom-plate switch and top switch) are their
+       drawn layouts extracted by Magic (capacitance only), and the kit standard cells of the
+       clock gate and the logic buffers are the kit's layouts, extracted the same way. Only the
+       wiring between the blocks is not drawn: the core's top level is a SPICE netlist with one
+       wire estimate, 15 fF on the comparator clock.
    * - model
      - The real-number SystemVerilog model in Icarus around the SAR logic RTL. Its parameters
        (bit weights, tracking delay, comparator offset and noise) are simulated at the same
-       corner, in the same run, on the extracted cdac and the schematic netlists.
+       corner, in the same run, on the extracted blocks.
    * - flow
      - The stock OpenROAD flow of the SAR logic on sg13g2_stdcell.
 
-The converter, block and model figures come from ``signoff run signoff/huesar8.toml`` at
-commit e8b329e, and the figures of the cdac alone from ``signoff run signoff/cdac.toml`` at the
-same commit. The plots are drawn from the outputs of that run by ``make plots``
+The converter, block and model figures come from ``signoff run signoff/huesar8.toml`` in the
+.ci/run of commit @CI@ (SIGNOFF PASS), and the figures of each drawn block alone from
+``signoff run`` of its own configuration (signoff/cdac.toml, signoff/comparator.toml,
+signoff/bias.toml, signoff/bpswitch.toml and signoff/topswitch.toml) in the same .ci/run, each
+SIGNOFF PASS. The plots are drawn from the outputs of that run by ``make plots``
 (``doc/plots.py``). A figure given for one corner was simulated at that corner only.
 
 ngspice has no periodic noise analysis, and its devices make no noise in a transient. The
@@ -173,43 +179,67 @@ Converter
      - +-2 LSB
      - -1 to 0 LSB
      - -1 to 0 LSB
-     - 0 LSB
+     - -1 to 0 LSB
      - extracted
    * - Codes for 0.45, 0.05, 0.85, 0.25 and 0.65 V
      - 
-     - 127 14 241 71 184
-     - 127 14 241 71 184
-     - 128 14 241 71 184
+     - 127 13 241 70 184
+     - 127 13 241 70 184
+     - 127 13 241 70 184
      - extracted
    * - Error of the conversion started 1 us after EN (0.25 V)
      - +-2 LSB
-     - 0 LSB
-     - 0 LSB
-     - 0 LSB
+     - -1 LSB
+     - -1 LSB
+     - -1 LSB
      - extracted
    * - Analog supply, reference and common-mode power at 200 kS/s
      - 60 uW at tt
-     - 10.5 uW
+     - 10.48 uW
+     - 5.70 uW
+     - 20.43 uW
+     - extracted
+   * - of which VDDA
      - 
+     - 10.29 uW
+     - 5.49 uW
+     - 20.24 uW
+     - extracted
+   * - of which VREF
      - 
+     - 0.197 uW
+     - 0.212 uW
+     - 0.192 uW
+     - extracted
+   * - of which VCM
+     - 
+     - -0.006 uW
+     - -0.006 uW
+     - -0.005 uW
      - extracted
    * - Power-down current (VDDA, VREF and VCM)
      - 100 nA at tt, 1 uA at ff_hot (stretch)
-     - 6.6 nA
+     - 6.4 nA
      - 
-     - 737 nA
+     - 729 nA
      - extracted
    * - Input offset, untrimmed, 20 mismatch samples
      - +-20 mV at tt
-     - -3.8 to 5.3 mV
+     - -9.3 to 7.9 mV (mean 1.5 mV, sigma 4.5 mV)
      - 
      - 
      - extracted
 
-The error at 0.45 V is -1 LSB at tt and ss_cold because 0.45 V lies exactly on the 127 to 128
-transition, so the smallest offset below it gives 127. The offset figure is the 127 to 128
+The converter's transitions lie a fraction of an LSB above the ideal ones: without mismatch the
+127 to 128 transition lies 0.85 mV (tt), 0.66 mV (ss_cold) and 1.49 mV (ff_hot) above 0.45 V
+(model bench). 0.45 V lies exactly on that transition, and 0.25 V and 0.05 V lie 0.11 LSB and
+0.22 LSB above theirs, so those levels read one code low. The offset figure is the 127 to 128
 transition less 0.45 V, found by bisection on the MSB decision of the sampling network, cdac,
-top switches, comparator and bias, with 20 fixed-seed mismatch draws.
+top switches, comparator and bias, with 20 fixed-seed mismatch draws. The attenuation on TOP
+divides the comparator's own offset into a larger input offset than before the droop fix
+(design notes). The power of each supply is its mean over the six conversions of the convert
+bench. On average a little charge flows back into the VCM source, so its power is slightly
+negative.
 
 Linearity and noise
 ~~~~~~~~~~~~~~~~~~~
@@ -226,9 +256,9 @@ Linearity and noise
      - Source
    * - DNL over codes 1 to 254, ramp of 64 hits a code (noise estimate)
      - +-0.5 LSB
-     - -0.094 to 0.078 LSB
-     - -0.078 to 0.062 LSB
-     - -0.094 to 0.110 LSB
+     - -0.094 to 0.109 LSB
+     - -0.094 to 0.094 LSB
+     - -0.078 to 0.203 LSB
      - model
    * - Missing codes (noise estimate)
      - 0
@@ -238,35 +268,42 @@ Linearity and noise
      - model
    * - SNDR, 94.97 kHz at -0.5 dBFS, 4096 samples (noise estimate)
      - 45 dB, 47 dB (stretch)
-     - 49.3 dB
-     - 48.3 dB
-     - 49.2 dB
+     - 49.0 dB
+     - 48.6 dB
+     - 48.9 dB
      - model
    * - Largest code difference, model (noise estimate) against transistors, five DC inputs
      - 1 LSB
-     - 1 LSB
-     - 1 LSB
+     - 0 LSB
+     - 0 LSB
      - 0 LSB
      - model and extracted
    * - DNL over codes 1 to 254 from the extracted cdac's weights
      - +-0.3 LSB (design budget)
-     - -0.023 to 0.002 LSB
+     - -0.071 to 0.004 LSB
+     - -0.093 to 0.006 LSB
      - -0.045 to 0.003 LSB
-     - -0.001 to 0.012 LSB
      - extracted
    * - Comparator noise at its input (estimate from .noise)
      - 600 uV (design budget)
-     - 167 uV
-     - 131 uV
-     - 228 uV
-     - schematic
+     - 187 uV
+     - 174 uV
+     - 221 uV
+     - extracted
+   * - The same, referred to VIN through the attenuation on TOP
+     - 
+     - 284 uV
+     - 262 uV
+     - 339 uV
+     - extracted
 
 The model's DNL comes from a histogram of 64 hits a code, so its resolution is 1/64 of an LSB,
-and most of the spread above is that counting noise. The DNL from the extracted weights has no
-such noise and shows the cdac alone. At the major transitions (codes 63, 127 and 191) the model
-reads -0.031, -0.031 and +0.031 LSB at tt. An ideal 8-bit quantiser gives 49.4 dB for the same
-sine, so the comparator noise estimate, the tracking delay and the DAC weights together cost
-between 0.1 and 1.2 dB.
+and most of the spread above is that counting noise with the comparator noise. The DNL from the
+extracted weights has no such noise and shows the cdac alone, without the top switch on TOPL
+(the layout description gives the boundary DNL with it). At the major transitions (codes 63,
+127 and 191) the model reads +0.016, 0.000 and -0.031 LSB at tt. An ideal 8-bit quantiser gives
+49.4 dB for the same sine, so the comparator noise estimate, the tracking delay and the DAC
+weights together cost between 0.4 and 0.8 dB.
 
 The model takes its parameters from simulations that the model bench runs at the same corner.
 
@@ -279,29 +316,31 @@ The model takes its parameters from simulations that the model bench runs at the
      - ss_cold
      - ff_hot
    * - Input weight w_in (TOP step for VREF on the five sampling plates, VREF / 256)
-     - 224.59
-     - 227.27
-     - 221.21
+     - 168.58
+     - 170.03
+     - 166.71
    * - Bit weights w7 and w3 (VREF / 256)
-     - 112.30, 7.017
-     - 113.64, 7.113
-     - 110.61, 6.897
+     - 84.30, 5.258
+     - 85.02, 5.314
+     - 83.36, 5.187
    * - Tracking delay over 0 to 0.9 V
-     - 7.7 to 10.1 ns
-     - 47.4 to 63.2 ns
-     - 4.5 to 6.4 ns
+     - 4.8 to 7.2 ns
+     - 22.4 to 29.3 ns
+     - 3.3 to 5.2 ns
    * - Comparator offset at its input (nominal devices)
-     - -0.005 mV
-     - -0.137 mV
-     - 0.125 mV
+     - -0.551 mV
+     - -0.427 mV
+     - -0.953 mV
    * - Comparator noise at its input (estimate from .noise)
-     - 167 uV rms
-     - 131 uV rms
-     - 228 uV rms
+     - 187 uV rms
+     - 174 uV rms
+     - 221 uV rms
 
-The input weight is below 256 because the parasitic capacitance on TOP and the comparator's
-input attenuate the charge at the comparator. The input and the DAC see the same attenuation,
-so it changes only the size of an LSB at TOP, not the code.
+The input weight is below 256 because the attenuation capacitor, the parasitic capacitance on
+TOP and the comparator's input divide the charge at the comparator. The input and the DAC see
+the same attenuation, so it changes only the size of an LSB at TOP (about 2.3 mV at tt), not
+the code. The model bench takes every parameter from the extracted blocks at its corner, and
+biases the comparator of its noise deck from the bias cell.
 
 Reference and timing
 ~~~~~~~~~~~~~~~~~~~~
@@ -319,40 +358,52 @@ Reference and timing
    * - Reference within 1% of its final current after EN rises (worse of a cold start and a
        start after a 20 ns EN low pulse)
      - 1 us
-     - 0.28 us
-     - 0.26 us
+     - 0.22 us
+     - 0.33 us
      - 0.31 us
-     - schematic
+     - extracted
    * - The same, 20 mismatch samples
      - 1 us at tt
-     - 0.24 to 0.30 us
+     - 0.13 to 0.26 us
      - 
      - 
-     - schematic
-   * - Reference current
+     - extracted
+   * - Reference current in a sense device on VBN, loaded by the comparator
      - 
      - 1.00 uA
      - 0.62 uA
      - 1.60 uA
-     - schematic
+     - extracted
+   * - Reference current at the diode's own drain voltage
+     - 
+     - 0.66 uA
+     - 0.42 uA
+     - 1.11 uA
+     - extracted
+   * - VBN, and the comparator's supply current in reset (the preamplifier's tail)
+     - 
+     - 0.262 V, 6.4 uA
+     - 0.326 V, 3.5 uA
+     - 0.191 V, 11.8 uA
+     - extracted
    * - Comparator decision time for half an LSB
      - 50 ns (design budget)
-     - 0.45 ns
-     - 0.81 ns
-     - 0.40 ns
-     - schematic
+     - 0.54 ns
+     - 0.88 ns
+     - 0.43 ns
+     - extracted
    * - Preamplifier gain
      - 5 (design budget)
-     - 7.35
-     - 8.95
-     - 5.72 (5.37 at 1.08 V)
-     - schematic
+     - 5.95
+     - 5.35
+     - 5.97 (5.43 at 1.08 V)
+     - extracted
 
 Sampling network
 ~~~~~~~~~~~~~~~~
 
 These figures come from one testbench of the bottom-plate switches, the top switches and the
-extracted cdac, driven through 1 kOhm. The limits are the design budgets of the converter.
+cdac, all extracted, driven through 1 kOhm. The limits are the design budgets of the converter.
 
 .. list-table::
    :header-rows: 1
@@ -367,33 +418,63 @@ extracted cdac, driven through 1 kOhm. The limits are the design budgets of the 
    * - Sample error at F1 for the worst input steps
      - +-0.125 LSB
      - 0.0006 LSB
-     - -0.004 LSB
+     - 0.00006 LSB
      - -0.047 LSB
      - extracted
    * - Spread of the tracking delay over 0 to 0.9 V
      - 20 ns
      - 2.5 ns
-     - 15.9 ns
+     - 6.9 ns
      - 1.9 ns
      - extracted
-   * - Top-plate droop over eight decisions, TOP at its lowest
+   * - Top-plate droop over eight decisions at 2 MHz, TOP at its lowest (0.138 V)
      - +-0.25 LSB
-     - -0.005 LSB
-     - -0.003 LSB
-     - 0.799 LSB (missed)
+     - -0.016 LSB
+     - 0.0001 LSB
+     - 0.134 LSB
+     - extracted
+   * - Longest hold of a sample before the droop reaches 0.25 LSB
+     - 4 us or more
+     - 62.7 us
+     - over 1000 us
+     - 7.48 us
      - extracted
    * - Recovery time constant of TOP from VCM + 0.45 V
      - 120 ns
-     - 14 ns
-     - 110 ns
-     - 5 ns
+     - 10 ns
+     - 103 ns
+     - 4 ns
+     - extracted
+   * - DNL at the 16-code boundaries, from the LSB-array weight with the TOPL top switch
+     - +-0.3 LSB
+     - 0.011 LSB
+     - -0.013 LSB
+     - 0.041 LSB
+     - extracted
+   * - Charge that the TOP dip at R2 after a 0.85 V sample draws through the top switch
+     - +-0.05 LSB
+     - -0.013 LSB
+     - -0.012 LSB
+     - -0.016 LSB
      - extracted
    * - Change of the held sample for a -0.1 V input step between F1 and R2
      - +-0.125 LSB
-     - -0.002 LSB
-     - -0.00004 LSB
-     - -0.012 LSB
+     - -0.0003 LSB
+     - 0 LSB
+     - -0.0035 LSB
      - extracted
+
+Clock and hold time
+~~~~~~~~~~~~~~~~~~~
+
+The sample is held on TOP from F1 until bit 0 is decided, eight clock cycles later (4 us at
+2 MHz). The droop over that time is largest at ff_hot, where the top switch leaks most, and
+it grows in proportion to the hold time. The sampling testbench measures it over 4 us with TOP
+at its lowest level (after a 0.9 V sample), and the droop reaches its 0.25 LSB budget after
+7.48 us at ff_hot. So at 125 C the clock may run as slow as 1.07 MHz (eight cycles in 7.48 us),
+or a 2 MHz clock may stop for at most about 3.4 us in a conversion. At tt the limit is 62.7 us
+(0.13 MHz), and at ss_cold the droop does not reach the budget within 1000 us. Use the 2 MHz
+clock of the specification; these limits are margins, not operating points.
 
 Logic
 ~~~~~
@@ -443,15 +524,16 @@ Reference start-up
    :alt: reference current after EN rises at tt, ss_cold and ff_hot
 
 The plot shows the current of a sense transistor on VBN in the startup testbench, in which the
-schematic bias is loaded by the comparator. The current settles within 1% in about 0.3 us at
-every corner, well before the first sample 1 us after EN. The current scales with the rppd
+extracted bias is loaded by the extracted comparator. The current settles within 1% in about
+0.2 to 0.33 us at every corner, well before the first sample 1 us after EN. The current scales with the rppd
 resistor and the temperature, which the comparator's gain and delay figures already include.
 
 Area
 ----
 
-Only the cdac and the SAR logic are laid out in this release. The other blocks are given as
-an estimate.
+Every analog block and the SAR logic are laid out. The core's top level, which places the
+blocks and wires them together, is not drawn yet, so the total below is the sum of the parts
+without that wiring.
 
 .. list-table::
    :header-rows: 1
@@ -460,32 +542,61 @@ an estimate.
    * - Part
      - Area
      - Source
-   * - cdac, drawn (96.2 um by 42.8 um)
+   * - cdac (96.2 um by 42.8 um)
      - 4116.5 um2
-     - layout/cdac.tcl, DRC clean and LVS matched in ``signoff run signoff/cdac.toml``
+     - layout/cdac.tcl, ``signoff run signoff/cdac.toml``
+   * - comparator (38.36 um by 44.33 um)
+     - 1700.5 um2
+     - layout/comparator.tcl, ``signoff run signoff/comparator.toml``
+   * - bias (48.13 um by 23.43 um)
+     - 1127.7 um2
+     - layout/bias.tcl, ``signoff run signoff/bias.toml``
+   * - nine bottom-plate switches (10.0 um by 12.65 um each, abutting in 90 um)
+     - 1138.5 um2
+     - layout/bpswitch.tcl, ``signoff run signoff/bpswitch.toml`` (126.5 um2 each)
+   * - two top switches (7.55 um by 5.25 um each)
+     - 79.3 um2
+     - layout/topswitch.tcl, ``signoff run signoff/topswitch.toml`` (39.6 um2 each)
+   * - kit standard cells: the clock gate's inverter and NOR gate, and twelve buffers between
+       the logic and the core
+     - 121.6 um2
+     - cell sizes of the kit's LEF
    * - SAR logic, placed and routed (101.2 um square)
      - 10243.5 um2
      - ``make flow``, of which 2431 um2 are cells
-   * - bias, comparator, nine bottom-plate switches, two top switches and the kit buffers
-     - about 4900 um2 (estimate)
-     - device footprints summed from the schematics (1944 um2), times 2.5 for wells, guard
-       rings and wiring
-   * - Total
-     - about 19300 um2 (estimate)
-     - sum of the above
+   * - Total of the parts
+     - 18527.6 um2
+     - sum of the above, without the wiring of the core's top level
+
+Each area is the ``CELL.area_um2`` figure of its configuration in the .ci/run of commit
+9d21a3b, where each block is DRC clean and matches its schematic in LVS. doc/layout.rst shows
+every block.
 
 .. image:: cdac_layout.png
    :alt: cdac layout, MSB group on the left, bridge in the middle, LSB group on the right
 
+.. image:: comparator_layout.png
+   :alt: comparator layout
+
+.. image:: bias_layout.png
+   :alt: bias layout
+
+.. image:: bpswitch_layout.png
+   :alt: bottom-plate switch layout
+
+.. image:: topswitch_layout.png
+   :alt: top switch layout
+
 Known limitations
 -----------------
 
-- The top-plate droop over the eight decisions misses its 0.25 LSB design budget at ff_hot
-  (0.799 LSB), because the top switch's subthreshold current from VCM leaks into TOP at
-  125 C. It moves every code by less than one LSB, and the converter still meets its DC rows at
-  ff_hot, but the margin to the +-2 LSB row is smaller there.
+- The core's top level is not drawn. Each block is simulated from its own extracted layout, and
+  the wires between the blocks are ideal except for a 15 fF estimate on the comparator clock.
 - Hold VIN within 0.1 V of its sampled value from F1 until R2, as described under Input. A fall
-  of 0.8 V in that window moved the held sample by 21 LSB at ff_hot in the inputstep testbench.
+  of 0.8 V in that window moved the held sample by -1.22 LSB at ff_hot and -0.012 LSB at tt in
+  the inputstep testbench.
+- At 125 C the sample may be held for at most 7.48 us (clock and hold time), so the clock must
+  not run below 1.07 MHz there.
 - The comparator noise is an estimate from .noise, because ngspice has no periodic noise
   analysis. The SNDR figures rest on it.
 - The routed SAR logic carries the PDK's fill up to its edge, so anything placed against it

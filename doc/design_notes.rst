@@ -45,6 +45,17 @@ Preamplifier gain at ff_hot
    With 155 um rppd loads the gain was 5.25 at ff_hot. The loads were lengthened to 175 um,
    which gives 5.72 (comparator testbench).
 
+Comparator judged on a stand-in bias
+   The comparator bench and the model's noise deck fed VBN from an ideal 1 uA into one 2 um by
+   2 um diode, which gives 0.283 V at tt, while the bias cell gives 0.262 V. The preamplifier
+   therefore ran at about 9.3 uA instead of about 6.3 uA, and the bench printed a gain of 7.35
+   (tt), 8.95 (ss_cold) and 5.72 (ff_hot) and a noise of 131 to 228 uV (``signoff run
+   signoff/huesar8.toml`` at commit e8b329e). Both now take VBN from
+   the bias cell on the comparator's supply, and the gain reads 5.95, 5.35 and 5.97 (5.43 at
+   ff_hot and 1.08 V) and the noise 187, 174 and 221 uV (``signoff run signoff/huesar8.toml``
+   in the .ci/run of commit 9d21a3b). The rows still hold, but the gain margin at ss_cold is 7%,
+   not 79%.
+
 Noise estimate at the balanced latch point
    Taken with CLKC high and balanced inputs, the latch input pair sits in deep triode and the
    estimate read about 1 mV. The testbench now holds the pair drains near the supply through
@@ -177,6 +188,13 @@ Droop at ff_hot, fourth attempt
    attenuation, but it needs a negative supply that the converter does not have, so it was left
    for the 10-bit version, whose noise budget cannot pay for Catt.
 
+   With every block drawn and extracted, the sampling bench gives a droop of 0.134 LSB at
+   ff_hot, 0.0001 LSB at ss_cold and -0.016 LSB at tt, with TOP at 0.138 V in the droop window,
+   a recovery of 103 ns at ss_cold and a tracking spread of 6.9 ns there (``signoff run
+   signoff/huesar8.toml`` in the .ci/run of commit 9d21a3b). At ff_hot the droop would reach
+   its budget after 7.48 us of hold, so the clock may run down to 1.07 MHz there. The top
+   switch's own row, which starts a fixed capacitor at 0.137 V, reads 0.159 LSB at ff_hot.
+
 Power-down current at ff_hot
    The powerdown testbench read 1032 nA at ff_hot against the 1 uA stretch limit. A transient of
    the core held in power-down with each block on its own supply (a hand-run deck at ff_hot)
@@ -210,6 +228,29 @@ Measurements printed as figures
    Each ``meas`` prints a line of the form name = value, which the sign-off reads as a figure.
    Every testbench now sends the output of ``meas`` to /dev/null and prints its figures with
    ``echo`` alone.
+
+Time step too small in the offset bench
+   With every block extracted, one of the twenty mismatch samples of the offset bench at tt
+   stopped at the R2 edge with the time step too small on VREF. A smaller charge tolerance
+   (``.option chgtol``) got it through but made the bench about 25% slower. A 1 TOhm shunt on
+   every node (``.option rshunt=1e12``) gets every sample through at no cost in time. It leaks
+   0.45 pA from a node at VCM, about 1 aC over the 2 us of one bisection step, more than three
+   orders below the charge of an LSB on TOP (about 2.6 fC).
+
+   The model bench's offset deck bisects the same MSB decision and had no shunt. Once the kit
+   standard cells were simulated from their extracted layout, the run of the planted bridge
+   fault stopped there at tt in the same way (time step too small on VREF at R2, in the
+   .ci/run of commit 7ab9a13), so the model gave no DNL and the fault was not caught. That deck
+   now carries the same shunt, and ``signoff run signoff/huesar8.toml --only faults`` then
+   caught all three faults.
+
+CI time with every block extracted
+   The first full run with all five blocks extracted took 26.4 minutes on 8 cores, close to
+   the 30 minute target: the converter's configuration ran 12 minutes of rows and 14 of faults,
+   and the faults kept most cores idle while the model ran its decks one after the other. The
+   model bench now runs the converter deck beside its block decks, and ``make test`` runs the
+   five block configurations beside the converter's. The .ci/run of commit 9d21a3b took 950 s
+   (15.8 minutes) from a clean clone.
 
 SAR logic
 ---------
@@ -291,6 +332,66 @@ Substrate with no tie
    the band on VSS, now makes the substrate VSS. CpM (11.44 fF), CpL (11.54 fF) and Cx (0.65 fF)
    did not change, so the bridge stayed at 5.84 um (``signoff run signoff/cdac.toml`` at commit
    a3cbe8d). The coupling script now stops on a substrate node that is not VSS.
+
+Load strips at the kit's spacing
+   The comparator's load resistors were first drawn as rppd strips 0.48 um apart, the kit's own
+   spacing. The EXTBlock marks that ``layout/resistor_marks.py`` adds 0.2 um around each rppd
+   body then stood 0.08 um apart, and the kit's DRC reported EXTB.b. The strips now stand
+   0.75 um apart, which leaves 0.35 um between the marks. The bias serpentine has its legs
+   0.74 um apart for the same rule and for Sal.d.
+
+Vias of the kit's device generator
+   The comparator's first transistors came from the kit's generator with its own Via1 cuts on
+   the diffusion strips, which met the script's Metal2 wiring too closely (M2.d and V1.a). The
+   devices are now drawn with ``vias 0``, and the script places every via itself.
+
+Ideal capacitors in the comparator schematic
+   The comparator schematic still carried its 5 fF wire estimates on PREN and PREP as ideal
+   capacitors, which have no device in the layout, so LVS could not match the drawn block. The
+   estimates were removed, because the extracted netlist now carries the wiring (6.77 fF on
+   PREN and 6.53 fF on PREP).
+
+Clock coupled into one side of the latch
+   In the first drawn StrongARM the CLKC track ran beside the LATP gate line alone, with
+   0.98 fF to LATP and 0.28 fF to LATN in the extracted netlist, and the comparator's decision
+   bench gave two wrong decisions at tt while the block was drawn. The latch PMOS now stand over
+   the latch NMOS on one gate line, and CLKC runs between the LATN and LATP tracks, with
+   0.555 fF and 0.595 fF to them. The extracted comparator makes no wrong decision at any
+   corner (``signoff run signoff/comparator.toml`` at commit 54f80c0).
+
+Bias sources short of the rail
+   In the first bias layout some NMOS source columns stopped short of the VSS rail, so those
+   sources floated, and Magic's ext2spice ran for more than 15 minutes on the layout without
+   ending. Every column now runs onto its rail or strap, and LVS checks that it does.
+
+Bias resistor drawn by hand
+   The kit's rppd generator stopped with "Empty stack" when asked for a serpentine, so the
+   resistor is painted by the script: five legs and four bends between the heads. The first
+   serpentine came out 0.24% shorter than the schematic's 95 um by 0.5 um rppd in LVS, and the
+   legs were lengthened to 37.645 um, which LVS matches.
+
+Fingered top switch
+   The top switch was first drawn with MN1 and MN2 split into 0.6 um fingers. Narrow fingers
+   conduct less per um at ss_cold, and the TOP recovery in the sampling bench at ss_cold went
+   from 103 ns to 135.5 ns, against 120 ns. MN1 and MN2 are single fingers again, as in the
+   schematic.
+
+TOP over the dummy gates
+   In the first drawn top switch the Metal1 of TOP ran over the gates of the TOP-side dummies,
+   whose gate net smptb swings the whole supply at every SMPT edge. The extracted coupling was
+   0.78 fF. TOP now joins the dummy diffusions and MN1's drain beyond the ends of the dummy
+   poly, and the coupling is 0.30 fF.
+
+Bridge sized before the switches were drawn
+   The bridge had been sized with the schematic top switch on TOPL. The fourth droop attempt
+   doubled the TOP-side device and its dummies, which sit on TOPL in the TOPL top switch, and the
+   drawn switch replaced the schematic's junction estimates with its extracted wiring. The
+   bridge was resized from 5.84 um to 5.85 um for the extracted switches (commit 5a34a57). The
+   sampling bench then gives a 16-code boundary DNL of +0.011 LSB at tt, -0.013 LSB at ss_cold
+   and +0.041 LSB at ff_hot (``signoff run signoff/huesar8.toml`` in the .ci/run of commit
+   9d21a3b). The model's DNL read -0.125 to +0.235 LSB in the first full run with every block
+   extracted, before the resize, and -0.094 to +0.203 LSB after it. Its ramp of 64 hits a code
+   with the comparator noise estimate makes it too coarse to show a change of this size.
 
 Model
 -----

@@ -2,14 +2,14 @@ Design review
 =============
 
 The plan of huesar8 was reviewed against its specification before design work started. A second
-set of cases was raised later against the plan and the specification, and a third against the
-layout, model and crossing plan. Each finding is kept below with its failing case, its severity,
+set of cases was raised later against the plan and the specification, a third against the
+layout, model and crossing plan, and a fourth against the drawn core and the droop fix. Each finding is kept below with its failing case, its severity,
 the fix and the testbench or run that covers it.
 
-The converter, block and model figures come from ``signoff run signoff/huesar8.toml`` at
-commit e8b329e, which simulates the extracted cdac and the schematic netlists (with junction
-areas) of every other block. The cdac figures come from ``signoff run signoff/cdac.toml`` at the
-same commit, which ends in SIGNOFF PASS. Every figure that depends on the comparator noise rests
+The converter, block and model figures come from ``signoff run signoff/huesar8.toml`` in the
+.ci/run of commit 9d21a3b, which simulates all five analog blocks extracted from their layouts
+(and the kit standard cells from the kit's layout) and ends in SIGNOFF PASS. The figures of
+each block alone come from its own configuration in the same .ci/run, each SIGNOFF PASS. Every figure that depends on the comparator noise rests
 on an estimate from .noise. A case that is still open stands in signoff/pending.
 
 Findings of the plan review
@@ -29,88 +29,100 @@ Findings of the plan review
        and its top switch draws about 3 LSB of charge from VCM.
      - blocking
      - Only B7..B4 and BS sample VIN. B3..B0 and the termination stay on VSS while sampling.
-     - convert, lowest TOPL 0.371 V (tt), 0.378 V (ss_cold), 0.367 V (ff_hot). The lowest TOP is
-       -0.178 V (tt), -0.185 V (ss_cold) and -0.156 V (ff_hot), a dip of a few ns at R2 after
-       the 0.85 V sample, while B6..B4 and BS reach VSS before B7 reaches VREF. The charge that
-       the dip draws through the top switch is -0.0008 (tt), -0.00001 (ss_cold) and -0.015 LSB
-       (ff_hot) against the 0.05 LSB of the top_dip row (sampling), so the order of the
-       transitions was kept. The 0.85 V level converts to 241 at every corner.
+     - convert, lowest TOPL 0.400 V (tt), 0.418 V (ss_cold), 0.375 V (ff_hot). The lowest TOP is
+       0.058 V (tt), 0.057 V (ss_cold) and 0.069 V (ff_hot), a dip of a few ns at R2 after the
+       0.85 V sample, while B6..B4 and BS reach VSS before B7 reaches VREF. With Catt the dip no
+       longer reaches ground (it reached -0.16 to -0.19 V before). The charge that the dip draws
+       through the top switch is -0.013 (tt), -0.012 (ss_cold) and -0.016 LSB (ff_hot) against
+       the 0.05 LSB of the top_dip row (sampling), so the order of the transitions was kept. The
+       0.85 V level converts to 241 at every corner.
    * - R2
      - A reset to SMPT = 0 and DAC = 0 in mid-conversion drives TOP to about -0.35 V.
      - serious
      - The reset state is SMPT = 1, SMP = 0, DEC = 0 and DAC = 0.
      - powerdown, EN falling in cycle 5 of a 0.85 V conversion. The lowest TOP after EN falls is
-       -0.107 V (tt) and -0.096 V (ff_hot), a short dip while the top switch turns on and the
-       plates fall together. The testbench runs at the corners of its rows only.
+       0.085 V (tt) and 0.095 V (ff_hot), a short dip while the top switch turns on and the
+       plates fall together (-0.107 V and -0.096 V before Catt). The testbench runs at the
+       corners of its rows only.
    * - R3
      - The sample is frozen at F1, 750 ns after SMP rises, so a network sized for 1 us leaves
        about 1.2 LSB at ss_cold.
      - serious
      - 1/8 LSB of settling from R0 to F1 for the worst steps at ss_cold.
-     - sampling, settle_lsb 0.0006 (tt), -0.0037 (ss_cold), -0.047 (ff_hot) against 0.125.
+     - sampling, settle_lsb 0.0006 (tt), 0.00006 (ss_cold), -0.047 (ff_hot) against 0.125.
        convert takes the steps 0.45, 0.05, 0.85, 0.25 and 0.65 V.
    * - R4
      - The top switch runs subthreshold at ss_cold and leaks at ff_hot.
      - serious
-     - An asymmetric stack of two short NMOS (0.6 um on the TOP side, 1.2 um on the VCM side)
-       with half-size dummies (the TOP-side one split in two minimum units) and a minimum PMOS
-       helper for TOP above VCM, sized in the sampling testbench over three recorded attempts
-       (design notes).
-     - sampling, recovery_ns 14 (tt), 109.5 (ss_cold), 5 (ff_hot) against 120. Droop over eight
-       decisions 0.799 LSB at ff_hot with the extracted cdac against a 0.25 LSB budget, after
-       three recorded attempts (0.806, 0.692 and 0.667 LSB on the schematic cdac with wire
-       estimates), so this is still open and listed. The levels row holds at ff_hot.
+     - An asymmetric stack of two short NMOS with half-size dummies (the TOP-side one split in
+       minimum units) and a minimum PMOS helper for TOP above VCM. Three sizings left the droop
+       at 0.67 to 0.81 LSB, so the fourth attempt (D1) added Catt, six units from TOP to VSS
+       that hold TOP above 0.137 V, and widened the stack to 1.2 um on the TOP side and 1.8 um
+       on the VCM side for the recovery (design notes).
+     - sampling, on the extracted switches and cdac: recovery_ns 10 (tt), 103 (ss_cold), 4
+       (ff_hot) against 120. Droop over eight decisions -0.016 (tt), 0.0001 (ss_cold) and
+       0.134 LSB (ff_hot) against 0.25, with TOP at 0.138 V in the droop window (0.799 LSB at
+       ff_hot before Catt). The droop reaches 0.25 LSB after 7.48 us at ff_hot, so the clock
+       may run down to 1.07 MHz there. The top switch's own row, on the extracted switch alone
+       from 0.137 V, reads 0.159 LSB at ff_hot (D2).
    * - R5
      - The tracking delay of the transmission gate grows at mid-range, which distorts a sine
        by about 1.7 LSB at ss_cold.
      - serious
      - Transmission gate of 1 um channel length, whose lower threshold keeps it conducting at
        mid-range. The model samples VIN(t - tau(VIN)) from a table of five points.
-     - sampling, spread 2.5 ns (tt), 15.9 ns (ss_cold), 1.9 ns (ff_hot) against 20 ns. The
-       model bench measures 7.7 to 10.1 ns (tt), 47.4 to 63.2 ns (ss_cold) and 4.5 to 6.4 ns
-       (ff_hot) over 0 to 0.9 V, and the model's sndr row with that delay reads 49.3 dB (tt),
-       48.3 dB (ss_cold) and 49.2 dB (ff_hot) against 45 dB.
+     - sampling, spread 2.5 ns (tt), 6.9 ns (ss_cold), 1.9 ns (ff_hot) against 20 ns. The
+       model bench measures 4.8 to 7.2 ns (tt), 22.4 to 29.3 ns (ss_cold) and 3.3 to 5.2 ns
+       (ff_hot) over 0 to 0.9 V, and the model's sndr row with that delay reads 49.0 dB (tt),
+       48.6 dB (ss_cold) and 48.9 dB (ff_hot) against 45 dB.
    * - R6
      - Capacitance from TOPL to TOP adds to the bridge, 0.27 LSB of boundary DNL per fF.
      - serious
-     - Cb (5.84 um square) is sized from the extracted CpL (11.5 fF, and 1.9 fF of the TOPL top
+     - Cb (5.85 um square) is sized from the extracted CpL (11.5 fF, and the extracted TOPL top
        switch) and Cx. TOP and TOPL meet only end to end at the bridge, 1.64 um apart, and never
-       run side by side. Each group is closed by its VSS dummy ring on TopMetal1 and Metal5.
+       run side by side. Each group is closed by its VSS dummy ring on Metal5, and on TopMetal1
+       everywhere but the MSB ring's north row, which is Catt on TOP.
      - Extracted Cx is 0.65 fF, of which about 0.39 fF is the bridge's own plate fringe, so the
-       wiring adds about 0.26 fF against the 0.3 fF budget. cdac_dnl (cdac configuration) reads
-       -0.023 to 0.002 LSB (tt), -0.045 to 0.003 LSB (ss_cold) and -0.001 to 0.012 LSB (ff_hot)
-       against 0.3 LSB. The boundary DNL of the sampling testbench is -0.002 (tt), -0.023
-       (ss_cold) and +0.026 LSB (ff_hot). The model's dnl row reads -0.094 to 0.110 LSB over
-       the three corners against 0.5 LSB, with no missing code (L1 gives the figures).
+       wiring adds about 0.26 fF against the 0.3 fF budget. cdac_dnl (cdac configuration, no top
+       switch) reads -0.071 to 0.004 LSB (tt), -0.093 to 0.006 LSB (ss_cold) and -0.045 to
+       0.003 LSB (ff_hot) against 0.3 LSB. The boundary DNL of the sampling testbench, with the
+       extracted TOPL top switch, is +0.011 (tt), -0.013 (ss_cold) and +0.041 LSB (ff_hot). The
+       model's dnl row reads -0.094 to 0.203 LSB over the three corners against 0.5 LSB, with
+       no missing code (L1 gives the figures).
    * - R7
      - 0.45 V lies on the 127 to 128 transition and allows only -2.0 LSB.
      - serious
      - The DC budget sums to 1.2 LSB and the startup conversion takes 0.25 V.
-     - convert, 0.45 V gives 127 (tt and ss_cold) and 128 (ff_hot), and every other level its
-       ideal code.
+     - convert, 0.45 V gives 127 at every corner, and 0.25 V and 0.05 V, which lie 0.11 and
+       0.22 LSB above a transition, one code low, because the converter's transitions lie 0.2 to
+       0.4 LSB above the ideal ones (the MSB transition 0.85 mV above 0.45 V at tt). 0.85 V and
+       0.65 V give their ideal codes. The largest error is -1 LSB against 2.
    * - R8
      - With the start-up branch open, a noise-free transient can sit at zero current and still
        pass a settling test.
      - serious
      - startup runs 10 us and prints the run length when the final current is below 0.5 uA,
        and repeats the start after a 20 ns EN low pulse.
-     - startup, 0.278 us (tt), 0.264 us (ss_cold), 0.308 us (ff_hot), and 0.237 to 0.302 us over
-       20 mismatch samples at tt (startup_mismatch). The planted open start-up branch is caught
-       by startup_time at tt (8.4 us) and ss_cold (10 us), but not at ff_hot (0.55 us), where
-       leakage of the K branch starts the loop by itself. That miss is listed.
+     - startup, 0.220 us (tt), 0.329 us (ss_cold), 0.309 us (ff_hot) with the extracted bias and
+       comparator, and 0.129 to 0.258 us over 20 mismatch samples at tt (startup_mismatch). The
+       planted open start-up branch is caught by startup_time at tt (8.75 us) and ss_cold
+       (10 us), but not at ff_hot (0.56 us), where leakage of the K branch starts the loop by
+       itself. The bias configuration's row on the extracted bias alone gives 8.45 us, 10 us and
+       0.53 us for the same fault. That miss is listed.
    * - R9
      - Comparator noise of 0.7 mV at tt leaves the SNDR stretch without margin at ff_hot.
      - minor
      - 0.6 mV rms at ff_hot referred to VIN.
-     - comparator, estimate from .noise 167 uV (tt), 131 uV (ss_cold), 228 uV (ff_hot). The
-       model's sndr_stretch row, which rests on that estimate, reads 49.3 dB (tt), 48.3 dB
-       (ss_cold) and 49.2 dB (ff_hot) against 47 dB.
+     - comparator, estimate from .noise with VBN from the bias cell (D3) 187 uV (tt), 174 uV
+       (ss_cold), 221 uV (ff_hot) at the comparator input, and 284, 262 and 339 uV referred to
+       VIN through the attenuation on TOP. The model's sndr_stretch row, which rests on that
+       estimate, reads 49.0 dB (tt), 48.6 dB (ss_cold) and 48.9 dB (ff_hot) against 47 dB.
    * - R10
      - Off currents rise about 2000 times from tt to ff_hot, so 10 nA at tt misses 1 uA at ff_hot.
      - minor
      - 1 nA budget at tt. The bpswitch PMOS pull-ups that are off in power-down have 0.3 um
        channels.
-     - powerdown, 6.6 nA (tt) and 737 nA (ff_hot), so the 1 uA stretch row is met and the 1 nA
+     - powerdown, 6.40 nA (tt) and 729 nA (ff_hot), so the 1 uA stretch row is met and the 1 nA
        budget at tt is missed. The comparator tail carries most of the current at ff_hot.
 
 Cases of the second review
@@ -132,9 +144,9 @@ Cases of the second review
      - serious
      - The port table and user guide require VIN to stay within 0.1 V of its sampled value
        until R2. The design is unchanged.
-     - inputstep, a -0.1 V step 10 ns after F1 moves the sample by -0.002 (tt), -0.00004
-       (ss_cold) and -0.012 LSB (ff_hot), against 0.125 LSB. The forbidden -0.8 V step moves it
-       by -1.2 LSB at tt and -21 LSB at ff_hot.
+     - inputstep, a -0.1 V step 10 ns after F1 moves the sample by -0.0003 (tt), 0 (ss_cold)
+       and -0.0035 LSB (ff_hot), against 0.125 LSB. The forbidden -0.8 V step moves it by
+       -0.012 LSB at tt and -1.22 LSB at ff_hot (-1.2 and -21 LSB before Catt).
    * - S2
      - A B3..B0 plate or wire coupled straight to TOP acts through the bridge with a weight of
        one sixteenth, 0.32 LSB of boundary DNL per fF, more than the coupling from TOPL.
@@ -143,7 +155,12 @@ Cases of the second review
        group. Its bottom-plate tracks run under the LSB group on Metal4 and Metal3, shielded by
        the Metal5 band, and the substrate is tied to VSS by a P+ ring.
      - lsb_coupling (cdac configuration), 0 fF from each of B3..B0 to TOP in the extracted
-       netlist against 0.1 fF, so nothing is taken off Cb for it.
+       netlist against 0.1 fF, so nothing is taken off Cb for it. With the switches extracted
+       too, the bpswitch carries 1.26 fF of wiring on BOT (bot_load, against 2 fF) and the top
+       switch 1.05 fF on TOP (top_load, against 2 fF), and neither cell has a wire of the other
+       net, so no B3..B0 to TOP path is added inside a block. The boundary DNL of the sampling
+       testbench with the extracted switches is +0.011 (tt), -0.013 (ss_cold) and +0.041 LSB
+       (ff_hot). The wiring between the blocks is not drawn yet.
 
 Cases of the layout review
 --------------------------
@@ -165,15 +182,16 @@ Cases of the layout review
      - The MSB units have the same top-plate mesh and the same bottom-plate route, so their
        coupling to TOP scales with the unit count and changes only the gain. The cdac row
        judges the DNL of every code from the extracted weights.
-     - msb_coupling (cdac configuration), 0.748 to 0.762 fF a unit, each bit within -0.011 to
-       +0.016 fF of its unit count times the mean, against 0.1 fF. cdac_dnl, worst -0.045 LSB
-       (ss_cold) over codes 1 to 254 against 0.3 LSB. The model's dnl row, on the weights
-       that the model bench measures by stepping each bottom plate of the extracted cdac, reads
-       -0.094 to 0.078 LSB (tt), -0.078 to 0.062 LSB (ss_cold) and -0.094 to 0.110 LSB
-       (ff_hot) against 0.5 LSB, with no missing code. At codes 63, 127 and 191 the model
-       reads -0.031, -0.031 and +0.031 LSB (tt), -0.016, -0.031 and +0.016 LSB (ss_cold) and
-       +0.063, -0.015 and +0.000 LSB (ff_hot), within the 1/64 LSB counting resolution of the
-       ramp of 64 hits a code.
+     - msb_coupling (cdac configuration), 0.748 to 0.823 fF a unit, each bit within -0.044 to
+       +0.061 fF of its unit count times the mean, against 0.1 fF. The Catt row's mesh bars add
+       to the units of the core's north row, which is why B5 carries the most. cdac_dnl, worst
+       -0.093 LSB (ss_cold) over codes 1 to 254 against 0.3 LSB. The model's dnl row, on the
+       weights that the model bench measures by stepping each bottom plate of the extracted
+       cdac, reads -0.094 to 0.109 LSB (tt), -0.094 to 0.094 LSB (ss_cold) and -0.078 to
+       0.203 LSB (ff_hot) against 0.5 LSB, with no missing code. At codes 63, 127 and 191 the
+       model reads +0.016, 0.000 and -0.031 LSB (tt), -0.016, -0.063 and -0.016 LSB (ss_cold)
+       and +0.094, +0.031 and +0.016 LSB (ff_hot), a few steps of the 1/64 LSB counting
+       resolution of the ramp of 64 hits a code.
    * - L2
      - Exchanging a B3 unit with a dummy keeps every net on the same devices, so LVS would
        still match and the planted layout fault could not fail.
@@ -193,3 +211,55 @@ Cases of the layout review
        same file checks that a signal off by a factor of 2 reads 6.02 dB higher, that a swapped
        signal bin turns the figure round, and that a known bridge error gives the DNL of the
        bridge equation in sign and size.
+
+Cases of the drawn-core review
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, with the figures measured
+   * - D1
+     - The attenuation capacitor adds 35% to the capacitance that the top switch recharges, so
+       at ss_cold its recovery would go from 109.5 ns to about 148 ns against 120 ns, and the
+       settling of the 0.85 V conversion after 0.05 V and of the start-up conversion would lose
+       their margin.
+     - serious
+     - Catt of six units, drawn as the north row of the MSB ring, with the top switch widened
+       from 0.6 um and 1.2 um to 1.2 um on the TOP side and 1.8 um on the VCM side. The widths
+       were chosen on the sampling bench at ss_cold and ff_hot among five pairs (design notes,
+       fourth attempt). Widening the TOP side alone was not enough, because while TOP recovers
+       from above VCM the VCM side is the stack's source.
+     - sampling at ss_cold with the extracted cdac and switches: top_recovery 103 ns against
+       120 ns, sampling_settling 0.00006 LSB against 0.125 LSB; at ff_hot top_droop 0.134 LSB
+       against 0.25 LSB. convert at ss_cold: every level within -1 to 0 LSB, the start-up
+       conversion -1 LSB, against 2 LSB.
+   * - D2
+     - A fixed capacitor at 0.04 V through the extracted top switch keeps reading about
+       0.8 LSB, because Catt lies outside the cell.
+     - minor
+     - The top switch's own row starts its 1.13 pF capacitor at 0.137 V, TOP's lowest level
+       with Catt (benches/topswitch_droop.sp, which fails when TOP does not start there).
+     - topswitch_droop (topswitch configuration): 0.0025 LSB (tt), 0.0002 LSB (ss_cold) and
+       0.159 LSB (ff_hot) against 0.25 LSB, next to top_droop at 0.134 LSB at ff_hot in the
+       converter's sampling bench.
+   * - D3
+     - The comparator bench and the model's noise deck fed VBN from an ideal 1 uA into one
+       diode, which ran the preamplifier at about 9.3 uA at tt instead of the 6.3 uA that the
+       bias cell gives, so the gain and noise rows were judged at the wrong bias.
+     - serious
+     - Both take VBN from the bias cell, now the extracted one, on the same supply as the
+       comparator. The startup bench also prints the reference current at the diode's own drain
+       voltage, and the convert bench the power of each supply.
+     - comparator, with VBN of 0.262 V (tt), 0.326 V (ss_cold) and 0.191 V (ff_hot) from the
+       extracted bias: comparator_gain 5.95, 5.35 and 5.97 (5.43 at ff_hot and 1.08 V) against
+       5, where the stand-in gave 7.35, 8.95 and 5.72; comparator_noise 187, 174 and 221 uV;
+       the comparator draws 6.4, 3.5 and 11.8 uA in reset. The model's sndr, with that noise
+       referred to VIN, reads 49.0, 48.6 and 48.9 dB against 45 dB. startup: 1.00, 0.62 and
+       1.60 uA in the sense device, and 0.66, 0.42 and 1.11 uA at the diode's own drain
+       voltage. convert: VDDA 10.29 uW, VREF 0.197 uW and VCM -0.006 uW at tt.

@@ -36,58 +36,77 @@ ngspice's d_cosim with Verilator.
 
 The table below holds every row that `signoff` judges, with the run and the netlist that each
 figure comes from. The converter, block, model and logic figures come from
-`signoff run signoff/huesar8.toml` at commit e8b329e (SIGNOFF OPEN: every row but top_droop is
-met, and top_droop stands in signoff/pending), and the cdac rows from
-`signoff run signoff/cdac.toml` at the same commit (SIGNOFF PASS). In the Source column,
-extracted means transistors with the drawn cdac extracted by Magic and every other block as its
-schematic netlist, schematic means schematic netlists alone, model means the real-number model
-with parameters simulated at that corner, and flow means the OpenROAD flow of the SAR logic. The
-comparator noise, and so the SNDR, rest on an estimate from .noise. doc/datasheet.rst describes
-the converter for its user, with these figures, the model's parameters, plots and area.
+`signoff run signoff/huesar8.toml` in the .ci/run of commit 9d21a3b (SIGNOFF PASS), and the rows
+of each drawn block alone from `signoff run` of its own configuration in the same .ci/run
+(signoff/cdac.toml, signoff/comparator.toml, signoff/bias.toml, signoff/bpswitch.toml and
+signoff/topswitch.toml, each SIGNOFF PASS). All five analog blocks (cdac, comparator, bias,
+bottom-plate switch and top switch) are drawn. In the Source column, extracted means
+transistors with all five blocks extracted by Magic from their layouts and the kit standard
+cells extracted from the kit's layout, with the core's top level as SPICE; extracted BLOCK
+means that block alone; model means the real-number model with parameters simulated at that
+corner on the extracted blocks; and flow means the OpenROAD flow of the SAR logic. The
+comparator noise, and so the SNDR, rest on an estimate from .noise. doc/datasheet.rst
+describes the converter for its user, with these figures, the model's parameters, plots and
+area.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Bench |
 |---|---|---|---|---|---|---|
-| levels | +-2 LSB | -1 to 0 | -1 to 0 | 0 | extracted | convert |
+| levels | +-2 LSB | -1 to 0 | -1 to 0 | -1 to 0 | extracted | convert |
 | levels_typical | +-2 LSB at tt | -1 to 0 | | | extracted | convert |
-| startup_time | 1 us | 0.278 us | 0.264 us | 0.308 us | schematic | startup |
-| startup_conversion | +-2 LSB | 0 | 0 | 0 | extracted | convert |
-| power | 60 uW at tt | 10.5 uW | | | extracted | convert |
-| powerdown | 100 nA at tt | 6.64 nA | | | extracted | powerdown |
-| powerdown_hot (stretch) | 1000 nA at ff_hot | | | 737 nA | extracted | powerdown |
-| offset, 20 samples | +-20 mV at tt | -3.83 to 5.30 mV | | | extracted | offset |
-| dnl | +-0.5 LSB | -0.094 to 0.078 | -0.078 to 0.062 | -0.094 to 0.110 | model | model |
+| startup_time | 1 us | 0.220 us | 0.329 us | 0.309 us | extracted | startup |
+| startup_conversion | +-2 LSB | -1 | -1 | -1 | extracted | convert |
+| power | 60 uW at tt | 10.48 uW | | | extracted | convert |
+| powerdown | 100 nA at tt | 6.40 nA | | | extracted | powerdown |
+| powerdown_hot (stretch) | 1000 nA at ff_hot | | | 729 nA | extracted | powerdown |
+| offset, 20 samples | +-20 mV at tt | -9.28 to 7.91 mV | | | extracted | offset |
+| dnl | +-0.5 LSB | -0.094 to 0.109 | -0.094 to 0.094 | -0.078 to 0.203 | model | model |
 | missing_codes | 0 | 0 | 0 | 0 | model | model |
-| sndr | 45 dB | 49.3 dB | 48.3 dB | 49.2 dB | model | model |
-| sndr_stretch (stretch) | 47 dB | 49.3 dB | 48.3 dB | 49.2 dB | model | model |
-| agreement | 1 LSB | 1 | 1 | 0 | model and extracted | model |
+| sndr | 45 dB | 49.0 dB | 48.6 dB | 48.9 dB | model | model |
+| sndr_stretch (stretch) | 47 dB | 49.0 dB | 48.6 dB | 48.9 dB | model | model |
+| agreement | 1 LSB | 0 | 0 | 0 | model and extracted | model |
 | logic_bench | 0 failures | 0 | | | model | logic |
 | logic_reset | 0 outputs | 0 | | | Icarus | logic |
 | flow_slack | 0 ns or more | 0.178 ns | | | flow | flow |
 | flow_violations | 0 | 0 | | | flow | flow |
-| sampling_settling | +-0.125 LSB | 0.0006 | -0.0037 | -0.047 | extracted | sampling |
-| top_recovery | 120 ns | 14 ns | 109.5 ns | 5 ns | extracted | sampling |
-| top_droop | +-0.25 LSB | -0.005 | -0.003 | 0.799 (missed, pending) | extracted | sampling |
-| tracking_spread | 20 ns | 2.5 ns | 15.9 ns | 1.9 ns | extracted | sampling |
-| bridge_weight | +-0.3 LSB | -0.002 | -0.023 | 0.026 | extracted | sampling |
-| startup_mismatch, 20 samples | 1 us at tt | 0.237 to 0.302 us | | | schematic | startup |
-| top_dip | +-0.05 LSB | -0.0008 | -0.00001 | -0.015 | extracted | sampling |
-| comparator_gain | 5 | 7.35 | 8.95 | 5.72 | schematic | comparator |
-| comparator_gain_low_supply | 5 at ff_hot, 1.08 V | | | 5.37 | schematic | comparator |
-| comparator_delay | 50 ns | 0.45 ns | 0.81 ns | 0.40 ns | schematic | comparator |
-| comparator_decisions | 0 | 0 | 0 | 0 | schematic | comparator |
-| comparator_noise (estimate) | 600 uV | 167 uV | 131 uV | 228 uV | schematic | comparator |
-| input_hold | +-0.125 LSB | -0.0017 | -0.00004 | -0.012 | extracted | inputstep |
-| cdac_dnl (cdac) | +-0.3 LSB | -0.023 to 0.002 | -0.045 to 0.003 | -0.001 to 0.012 | extracted cdac | cdac_weights |
+| sampling_settling | +-0.125 LSB | 0.0006 | 0.00006 | -0.047 | extracted | sampling |
+| top_recovery | 120 ns | 10 ns | 103 ns | 4 ns | extracted | sampling |
+| top_droop | +-0.25 LSB | -0.016 | 0.0001 | 0.134 | extracted | sampling |
+| tracking_spread | 20 ns | 2.5 ns | 6.9 ns | 1.9 ns | extracted | sampling |
+| bridge_weight | +-0.3 LSB | 0.011 | -0.013 | 0.041 | extracted | sampling |
+| startup_mismatch, 20 samples | 1 us at tt | 0.129 to 0.258 us | | | extracted | startup |
+| top_dip | +-0.05 LSB | -0.013 | -0.012 | -0.016 | extracted | sampling |
+| comparator_gain | 5 | 5.95 | 5.35 | 5.97 | extracted | comparator |
+| comparator_gain_low_supply | 5 at ff_hot, 1.08 V | | | 5.43 | extracted | comparator |
+| comparator_delay | 50 ns | 0.54 ns | 0.88 ns | 0.43 ns | extracted | comparator |
+| comparator_decisions | 0 | 0 | 0 | 0 | extracted | comparator |
+| comparator_noise (estimate) | 600 uV | 187 uV | 174 uV | 221 uV | extracted | comparator |
+| input_hold | +-0.125 LSB | -0.0003 | 0 | -0.0035 | extracted | inputstep |
+| cdac_dnl (cdac) | +-0.3 LSB | -0.071 to 0.004 | -0.093 to 0.006 | -0.045 to 0.003 | extracted cdac | cdac_weights |
 | lsb_coupling (cdac) | 0.1 fF | 0 fF | | | extracted cdac | cdac_coupling |
-| msb_coupling (cdac) | 0.1 fF excess | -0.011 to 0.016 fF | | | extracted cdac | cdac_coupling |
-| drc, lvs (cdac) | clean, match | clean, match | | | drawn cdac | signoff |
+| msb_coupling (cdac) | 0.1 fF excess | -0.044 to 0.061 fF | | | extracted cdac | cdac_coupling |
+| block_decisions (comparator) | 0 | 0 | 0 | 0 | extracted comparator | comparator_block |
+| pren_load, prep_load (comparator) | 10 fF | 6.77, 6.53 fF | | | extracted comparator | wiring |
+| pre_imbalance (comparator) | +-0.5 fF | 0.24 fF | | | extracted comparator | wiring |
+| inn_load (comparator) | 5 fF | 2.48 fF | | | extracted comparator | wiring |
+| bias_startup (bias) | 1 us | 0.246 us | 0.312 us | 0.302 us | extracted bias | bias_startup |
+| vbn_load (bias) | 50 fF | 16.7 fF | | | extracted bias | wiring |
+| bpswitch_settling (bpswitch) | +-0.125 LSB | 0.0003 | -0.00003 | -0.0065 | extracted bpswitch | bpswitch_settling |
+| bot_load (bpswitch) | 2 fF | 1.26 fF | | | extracted bpswitch | wiring |
+| topswitch_droop (topswitch) | +-0.25 LSB | 0.0025 | 0.0002 | 0.159 | extracted topswitch | topswitch_droop |
+| top_load (topswitch) | 2 fF | 1.05 fF | | | extracted topswitch | wiring |
+| drc, lvs (each block) | clean, match | clean, match | | | drawn blocks | signoff |
 
 The first twelve rows and agreement, logic_bench, logic_reset, flow_slack and flow_violations
 are the specification's. The others are the project's own rows at the design budgets of the
-converter. The top-plate droop at ff_hot misses its budget after three recorded attempts
-(doc/design_notes.rst). The drawn cdac measures 96.2 um by 42.8 um (4116.5 um2) and the routed
-SAR logic 101.2 um square (10243.5 um2). The design review (doc/design_review.rst) lists each
-finding with the run that covers it, doc/layout.rst the layout and its extracted couplings,
+converter and its blocks. The top-plate droop, which missed its budget at ff_hot with the first
+design, is met since an attenuation capacitor of six units keeps TOP above 0.137 V while the
+sample is held, which holds the top switch's TOP-side device at a negative gate-source voltage
+(doc/design_notes.rst). The converter's transitions lie 0.2 to 0.4 LSB above the ideal
+ones, so levels just above a transition read one code low. The drawn analog blocks measure
+8162.5 um2 together and the routed SAR logic 101.2 um square (10243.5 um2); the core's top
+level is not drawn yet. `.ci/run` on a clean clone with an empty HOME took 950 s (15.8 min) on
+8 cores at commit 9d21a3b. The design review (doc/design_review.rst) lists each finding with
+the run that covers it, doc/layout.rst the layout of every block and its extracted wiring,
 doc/sar_logic.rst the logic testbench and flow, doc/crossings.rst the crossing runs, and
 signoff/pending every item that is not met.
 
@@ -103,7 +122,7 @@ not. .ci/run builds a Python environment with pytest and matplotlib on top of th
 KLayout Python.
 
 ```
-make            # netlist the cells, draw the cdac, route the logic and convert at tt
+make            # netlist the cells, draw the analog blocks, route the logic and convert at tt
 make test       # script tests, layout rules, signoff run on every configuration, open items
 make model      # the model bench at tt
 make logic      # the logic testbench and reset test
@@ -111,13 +130,16 @@ make plots      # redraw the datasheet plots from the last signoff run
 make crossings  # block benches and convert at the crossings, outside CI
 ```
 
-`make build` netlists the cells, builds the d_cosim library, draws the cdac into build/layout
-and runs the OpenROAD flow of the SAR logic into build/flow (`make flow`). `make test` runs the
-tests of the linearity code and of the measurement scripts with pytest (`make check`), measures
-the layout rules on the drawn cdac and on the routed logic (`make rules`, `make rules-logic`),
-runs `signoff run` on signoff/huesar8.toml (the whole converter, which includes the locked
-limits signoff/huesar8.limits.toml) and on signoff/cdac.toml (the drawn cdac alone), and then
-prints signoff/pending. .ci/run builds everything from a clean clone and runs `make test`.
+`make build` netlists the cells, builds the d_cosim library, draws the five analog blocks into
+build/layout (`make layout`, or `make layout-CELL` for one) and runs the OpenROAD flow of the
+SAR logic into build/flow (`make flow`). `make test` runs the tests of the linearity code and
+of the measurement scripts with pytest (`make check`), measures the layout rules on every drawn
+block and on the routed logic (`make rules`, `make rules-logic`), runs `signoff run` on
+signoff/huesar8.toml (the whole converter, which includes the locked limits
+signoff/huesar8.limits.toml) and, beside it, on the configuration of each drawn block
+(signoff/cdac.toml, signoff/comparator.toml, signoff/bias.toml, signoff/bpswitch.toml and
+signoff/topswitch.toml), prints their logs from build/test and then prints signoff/pending.
+.ci/run builds everything from a clean clone and runs `make test`.
 
 ## Ports
 
@@ -148,7 +170,7 @@ input and power-down rules and every figure.
 | Path | Contents |
 |---|---|
 | cells/ | leaf schematics (xschem), and the script that writes the regular cdac array |
-| layout/ | Magic script of the drawn cdac and the layout rule script |
+| layout/ | Magic scripts of the five drawn blocks, their shared painting procedures, the EXTBlock marker and the layout rule script |
 | spice/ | upper levels, huesar8_core (analog) and huesar8 (with the logic) |
 | rtl/ | SAR logic, its d_cosim wrapper and the real-number model huesar8_model |
 | model/ | NumPy linearity code, the model's testbench and its description |
