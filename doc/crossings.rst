@@ -88,9 +88,10 @@ Note the following when you read the tables.
 Results
 -------
 
-Every figure below comes from the schematic netlists with junction areas and the estimated wire
-loads of the cdac schematic before the cdac was drawn, printed by ``make crossings`` on commit
-5df6466. Limits are those of the rows in signoff/huesar8.toml and the specification.
+Every figure below comes from ``make crossings`` on commit 9d21a3b, with all five analog blocks
+extracted from their layouts and the kit standard cells extracted from the kit's layout, as in
+CI. Limits are those of the rows in signoff/huesar8.toml and the specification. The ss_cold
+column repeats the figures of the .ci/run of the same commit.
 
 Block testbenches
 ~~~~~~~~~~~~~~~~~
@@ -107,28 +108,34 @@ Block testbenches
      - ff_hot_wcs
    * - settle_us (startup)
      - 1 us
-     - 0.264
-     - 0.361
-     - 0.173
-     - 0.316
-   * - iref_ua (startup)
+     - 0.329
+     - 0.368
+     - 0.285
+     - 0.308
+   * - iref_ua (startup, sense device)
      -
      - 0.623
-     - 1.429
+     - 1.431
      - 0.766
-     - 1.318
+     - 1.319
+   * - reference current at the diode's own drain voltage (startup), uA
+     -
+     - 0.416
+     - 1.034
+     - 0.523
+     - 0.886
    * - gain (comparator)
      - 5 or more
-     - 8.95
-     - 5.37
-     - 7.82
-     - 6.50
+     - 5.35
+     - 5.43
+     - 5.29
+     - 6.17
    * - tdec_ns (comparator)
      - 50 ns
-     - 0.81
-     - 0.58
-     - 0.75
-     - 0.41
+     - 0.88
+     - 0.68
+     - 0.88
+     - 0.43
    * - errors (comparator)
      - 0
      - 0
@@ -137,58 +144,64 @@ Block testbenches
      - 0
    * - noise_uv (comparator, .noise estimate)
      - 600 uV
-     - 131
-     - 236
-     - 142
-     - 208
+     - 174
+     - 234
+     - 175
+     - 216
    * - settle_lsb (sampling)
      - 0.125 LSB
-     - -0.0040
+     - 0.00006
      - -0.0496
-     - -0.0002
+     - 0.00006
      - -0.0470
    * - recovery_ns (sampling)
      - 120 ns
-     - 113.5
-     - 11.5
-     - 93.5
-     - 6
+     - 103
+     - 9.5
+     - 85.5
+     - 4.5
    * - droop_lsb (sampling)
      - 0.25 LSB
-     - -0.003
-     - **0.642**
-     - -0.003
-     - **0.551**
+     - 0.0001
+     - 0.101
+     - 0.0002
+     - 0.112
+   * - hold_limit_us (sampling), hold before the droop reaches 0.25 LSB
+     -
+     - over 1000
+     - 9.87
+     - over 1000
+     - 8.90
    * - track_spread_ns (sampling)
      - 20 ns
-     - 15.5
-     - 2.4
-     - 9.4
-     - 2.1
+     - 6.88
+     - 2.45
+     - 5.50
+     - 2.10
    * - boundary_dnl_lsb (sampling)
      - 0.3 LSB
-     - 0.022
-     - 0.125
-     - 0.028
-     - 0.018
+     - -0.013
+     - 0.156
+     - 0.052
+     - -0.023
    * - dip_lsb (sampling)
      - 0.05 LSB
-     - -0.00002
-     - -0.0017
-     - -0.00005
-     - -0.0048
+     - -0.012
+     - -0.016
+     - -0.014
+     - -0.013
    * - offset_mv (offset, no mismatch)
      -
-     - 0.17
-     - 0.02
-     - 0.22
-     - -0.07
+     - 0.68
+     - 1.27
+     - 0.68
+     - 1.46
    * - current_na (powerdown)
      - 1000 nA (stretch)
-     - 0.57
-     - 693
-     - 0.57
-     - 737
+     - 0.54
+     - 687
+     - 0.55
+     - 729
 
 Whole converter
 ~~~~~~~~~~~~~~~
@@ -205,59 +218,72 @@ Whole converter
      - ff_hot_wcs
    * - codes for 0.25, 0.45, 0.05, 0.85, 0.25 and 0.65 V (ideal 71, 128, 14, 241, 71, 184)
      -
-     - 71, 127, 14, 241, 71, 184
-     - 71, 127, 14, 241, 71, 184
-     - 71, 127, 14, 241, 71, 184
-     - 71, 128, 14, 241, 71, 184
+     - 70, 127, 13, 241, 70, 184
+     - 70, 127, 14, 241, 70, 184
+     - 70, 127, 14, 241, 70, 184
+     - 70, 127, 13, 241, 70, 184
    * - err_lsb, five levels
      - 2 LSB
      - -1 to 0
      - -1 to 0
      - -1 to 0
-     - 0
+     - -1 to 0
    * - first_err_lsb, 1 us after EN
      - 2 LSB
-     - 0
-     - 0
-     - 0
-     - 0
-   * - power_uw
+     - -1
+     - -1
+     - -1
+     - -1
+   * - power_uw (VDDA, VREF and VCM)
      - (60 uW at tt)
-     - 5.67
-     - 15.28
-     - 6.82
-     - 17.01
+     - 5.70
+     - 15.31
+     - 6.84
+     - 17.00
    * - lowest TOP (V)
      -
-     - -0.156
-     - -0.108
-     - -0.147
-     - -0.141
+     - 0.057
+     - 0.088
+     - 0.061
+     - 0.064
    * - lowest TOPL (V)
      -
-     - 0.380
-     - 0.372
-     - 0.383
-     - 0.361
+     - 0.418
+     - 0.393
+     - 0.415
+     - 0.376
 
-The 0.45 V level lies exactly on the 127 to 128 transition, so 127 there is an error of less than
-one LSB.
+0.45 V lies exactly on the 127 to 128 transition, and 0.25 V and 0.05 V lie 0.11 LSB and
+0.22 LSB above theirs. The converter's transitions lie a fraction of an LSB above the ideal
+ones (the offset row above, without mismatch, gives 0.68 to 1.46 mV at the MSB), so those
+levels read one code low. The largest error at every crossing is -1 LSB against 2 LSB.
 
 Misses and changes
 ------------------
 
-The top-plate droop misses its 0.25 LSB row at both fast crossings, as it does at ff_hot
-(0.667 LSB). The cause is the same, the subthreshold current of the top switch from VCM into TOP
-while TOP sits near 0 V, and it is listed in signoff/pending with these figures. The design
-notes describe the three attempts on it.
+No row misses its limit at a crossing. ``signoff sim --corner`` also judges the powerdown row,
+whose 100 nA limit the specification sets at tt alone, at the crossings, and reports it as
+missed at ff_hot_1v08 (687 nA) and ff_hot_wcs (729 nA). Against the 1 uA stretch limit for the
+fast and hot corner both are met, so the target ends with an error on a row that does not apply
+there. That is the only failure that the target reports.
 
-A first run of the block testbenches, before the bpswitch and topswitch changes of this release
-(commit 154bec9 with the sampling testbench of commit d422b0b), gave 1032 nA of power-down
-current at ff_hot_wcs and 938 nA at ff_hot_1v08, and a droop of 0.704 LSB at ff_hot_1v08 and
-0.666 LSB at ff_hot_wcs. Every other figure then met its limit. The power-down current was mended in the
-bpswitch pull-ups, as the design notes describe, and it now meets the stretch limit at every
+The top-plate droop, which missed its row at both fast crossings with the first design (0.642
+and 0.551 LSB at commit 5df6466), now meets it: 0.101 LSB at ff_hot_1v08 and 0.112 LSB at
+ff_hot_wcs, with the attenuation capacitor of the fourth attempt (design notes). TOP's lowest
+level during the droop window is 0.137 to 0.139 V at every crossing.
+
+The preamplifier gain is now lowest at ss_cold_bcs (5.29), because the comparator bench takes
+VBN from the bias cell (design review, D3): the low-resistance rppd raises the bias current
+there but lowers the loads of the preamplifier. With the stand-in bias the lowest gain was at
+ff_hot_1v08 (5.37), which is why the row comparator_gain_low_supply runs at ff_hot with VDDA at
+1.08 V. It reads 5.43 now. ss_cold_bcs is not a corner of the specification, so its gain stays
+a crossing figure; ss_cold gives 5.35 in CI.
+
+The boundary DNL is largest at ff_hot_1v08 (0.156 LSB, 0.125 LSB with the schematic cdac at
+commit 5df6466), inside its 0.3 LSB budget.
+
+A first run of the block testbenches, before the bpswitch and topswitch changes of the first
+release (commit 154bec9 with the sampling testbench of commit d422b0b), gave 1032 nA of
+power-down current at ff_hot_wcs and 938 nA at ff_hot_1v08. The power-down current was mended
+in the bpswitch pull-ups, as the design notes describe, and it meets the stretch limit at every
 fast corner.
-
-The preamplifier gain is lowest at ff_hot_1v08 (5.37 against 5.72 at ff_hot). That case is kept
-as the row comparator_gain_low_supply, at ff_hot with VDDA at 1.08 V, which is the same circuit
-and corner as ff_hot_1v08.

@@ -138,7 +138,7 @@ def plot_startup(runs):
     axes.set_xlim(-0.1, 2.0)
     axes.set_xlabel("time after EN rises (us)")
     axes.set_ylabel("mirrored reference current (uA)")
-    axes.set_title("Reference start-up, schematic bias loaded by the comparator")
+    axes.set_title("Reference start-up, extracted bias loaded by the extracted comparator")
     axes.legend()
     axes.grid(True, linewidth=0.3)
     figure.tight_layout()
