@@ -1,13 +1,11 @@
 #!/usr/bin/env python3
 # Wiring load script tests
 
-import os
 import pathlib
-import re
-import subprocess
-import sys
 import tempfile
 import unittest
+
+import netlist_script
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "benches" / "wiring.py"
@@ -15,24 +13,12 @@ KNOWN = ROOT / "tests" / "cases" / "wiring_known.spice"
 
 
 def run_script(cell, netlist):
-    environment = dict(os.environ)
-    environment.pop("SIGNOFF_NETLIST", None)
-    if netlist is not None:
-        environment["SIGNOFF_NETLIST"] = str(netlist)
-    result = subprocess.run([sys.executable, str(SCRIPT), cell], env=environment, capture_output=True, text=True)
-    figures = {}
-    for name, value in re.findall(r"^(\w+) = (\S+)$", result.stdout, re.MULTILINE):
-        figures.setdefault(name, []).append(float(value))
-    return result.returncode, figures
+    status, figures, _ = netlist_script.run(SCRIPT, [cell], netlist)
+    return status, figures
 
 
 def variant(folder, old, new):
-    text = KNOWN.read_text()
-    if old not in text:
-        raise AssertionError(f"{old!r} is not in the known netlist")
-    path = pathlib.Path(folder) / "variant.spice"
-    path.write_text(text.replace(old, new, 1))
-    return path
+    return netlist_script.variant(KNOWN, folder, old, new)
 
 
 class WiringScript(unittest.TestCase):
