@@ -37,12 +37,6 @@ set via_long 0.29
 set bus_width 0.3
 set column_width 0.26
 
-# Place a subcell with its origin on a point
-proc place {cell x y} {
-    box values [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
-    getcell $cell child 0 0
-}
-
 # Draw one kit transistor in a cell of its own, without vias or labels
 proc device {name kind params} {
     global contact_of
@@ -72,7 +66,7 @@ proc transistor {name cell x y} {
     lassign [extent $cell [dict get $contact_of $cell]] cx1 cy1 cx2 cy2
     lassign [extent $cell polycont] gx1 gy1 gx2 gy2
     load bias
-    place $cell $x $y
+    place_cell $cell $x $y
     dict set pins $name D [list [expr {$x + $cx1 + 0.08}] [expr {$y + $cy1}] [expr {$y + $cy2}]]
     dict set pins $name S [list [expr {$x + $cx2 - 0.08}] [expr {$y + $cy1}] [expr {$y + $cy2}]]
     dict set pins $name G [list [expr {$x + ($gx1 + $gx2) / 2.0}] [expr {$y + ($gy1 + $gy2) / 2.0}] \

@@ -21,12 +21,6 @@ set tm1_width 1.64
 set bus_width 0.4
 set track_width 0.4
 
-# Place a subcell centred on a point
-proc place {cell x y} {
-    box values [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
-    getcell $cell child 0 0
-}
-
 # Draw one kit MIM capacitor centred on the origin of its own cell
 proc mim_cell {name side} {
     load $name -silent
@@ -63,11 +57,11 @@ proc group {x0 nets exit_i bus_nets {attenuation 0}} {
             set x [expr {$x0 + $i * $pitch}]
             set y [expr {$j * $pitch}]
             if {[dict exists $core $i,$j]} {
-                place cdac_unit $x $y
+                place_cell cdac_unit $x $y
             } else {
                 lappend ring [list $i $j]
                 if {!($i == $exit_i && $j == 2)} {
-                    place cdac_unit $x $y
+                    place_cell cdac_unit $x $y
                 }
             }
         }
@@ -219,7 +213,7 @@ set via_x [expr {$tab_west + 0.1 + 0.21}]
 set top_end [expr {$via_x + 0.21 + 0.42}]
 set bridge_west [expr {$top_end + 1.44}]
 set bridge_x [expr {$bridge_west + $bridge_side / 2.0}]
-place cdac_bridge $bridge_x $exit_y
+place_cell cdac_bridge $bridge_x $exit_y
 rect m5 $tab_west [expr {$exit_y - $half_bar}] [expr {$bridge_west - 0.3}] [expr {$exit_y + $half_bar}]
 patch via5 $via_x $exit_y 0.62 0.62
 rect m6 $msb_inner [expr {$exit_y - $half_bar}] $top_end [expr {$exit_y + $half_bar}]

@@ -23,12 +23,6 @@ proc via {x y low high} {
     }
 }
 
-# Place a subcell with its origin on a point
-proc place {cell x y} {
-    box values [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
-    getcell $cell child 0 0
-}
-
 # Find the bounding box of one layer in the loaded cell
 proc bounds {layer} {
     select top cell
@@ -64,7 +58,7 @@ proc put {name x edge y} {
     global shape
     set cell $shape($name)
     set y0 [expr {$y - [dict get $cell $edge]}]
-    place $name $x $y0
+    place_cell $name $x $y0
     return [dict create l [expr {$x + [dict get $cell left]}] r [expr {$x + [dict get $cell right]}] \
         y1 [expr {$y0 + [dict get $cell y1]}] y2 [expr {$y0 + [dict get $cell y2]}] \
         px $x py [expr {$y0 + [dict get $cell gate]}]]
@@ -254,7 +248,7 @@ foreach x [list -$outer_x $outer_x] {
 port_label VSS m1 -18.0 -0.3 -17.0 0.3
 
 # Place the load strips in a tie ring
-place preamp_load 0 $load_y
+place_cell preamp_load 0 $load_y
 tie psd -$ring_x $tie2_y $ring_x $tie2_y
 foreach x [list -$ring_x $ring_x] {
     tie psd $x $tie1_y $x $tie2_y

@@ -16,6 +16,12 @@ proc patch {layer x y width height} {
         [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
 }
 
+# Place a subcell with its origin on a point (um)
+proc place_cell {cell x y} {
+    box values [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
+    getcell $cell child 0 0
+}
+
 # Put a port label on a rectangle of metal
 proc port_label {name layer x1 y1 x2 y2} {
     box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
