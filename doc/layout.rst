@@ -5,9 +5,9 @@ Every analog block of huesar8 is drawn: the split DAC (cdac), the comparator, th
 bottom-plate switch (bpswitch) and the top switch (topswitch). Each is drawn by one short Magic
 Tcl script in ``layout/``, from kit devices made by the kit's generators (``sg13g2::...``) and
 plain Magic paint, with the matching that the block needs and no general router. The painting
-procedures that every script uses (a rectangle, a patch of minimum area and a port label) are
-in ``layout/paint.tcl``. ``make layout`` runs each script in a folder of its own,
-``build/layout/CELL/``, adds the EXTBlock marks that Magic leaves off its rppd resistor bodies
+procedures that the scripts share (a rectangle, a rectangle centred on a point, a port label
+and a subcell placed on a point) are in ``layout/paint.tcl``. ``make layout`` runs each script
+in a folder of its own, ``build/layout/CELL/``, adds the EXTBlock marks that Magic leaves off its rppd resistor bodies
 (``layout/resistor_marks.py``) and copies the result to ``build/layout/CELL.gds``.
 ``make layout-CELL`` draws one block. Each build starts from an empty folder, because Magic
 would otherwise read back the cells of the previous run.
