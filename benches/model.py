@@ -1,8 +1,6 @@
 #!/usr/bin/env python3
 # Real-number model bench
 
-import math
-import os
 import pathlib
 import re
 import subprocess
@@ -11,9 +9,10 @@ import sys
 # Import the project's model package in place of this script, which has the same name
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path[0] = str(ROOT)
+from benches.spice_run import (BenchError, deck_head, environment, finish_spice, need, run_spice,  # noqa: E402
+                               start_spice, stop_spice)
 from model import linearity  # noqa: E402
 
-STDCELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 LEVELS = [0.45, 0.05, 0.85, 0.25, 0.65]
 TRACK_LEVELS = [0.0, 0.225, 0.45, 0.675, 0.9]
 BITS = [7, 6, 5, 4, 3, 2, 1, 0]
@@ -36,70 +35,6 @@ SUPPLIES = [
     "VCMSRC vcm_src 0 {vcm}",
     "RCM vcm_src vcm 100",
 ]
-
-
-class BenchError(Exception):
-    pass
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set; run this bench through signoff")
-    return value
-
-
-def deck_head(title, extra=()):
-    lines = [title,
-             f".include {environment('SIGNOFF_HEADER')}",
-             f".include {environment('SIGNOFF_NETLIST')}",
-             f".include {STDCELLS}"]
-    return lines + [f".include {ROOT / name}" for name in extra]
-
-
-def start_spice(folder, name, lines):
-    # Start one deck in the background; finish_spice collects what it printed as "result NAME VALUE"
-    deck = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
-    deck.write_text("\n".join(lines) + "\n.end\n")
-    print(f"running ngspice on {deck.name}", flush=True)
-    output = open(log, "w")
-    process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
-    return process, output, deck, log
-
-
-def finish_spice(run):
-    process, output, deck, log = run
-    status = process.wait()
-    output.close()
-    text = log.read_text(errors="replace")
-    if status != 0:
-        raise BenchError(f"ngspice failed on {deck.name} (exit {status}), see {log}")
-    for pattern in (r"^[ \t]*error", r"timestep too small", r"simulation\(s\) aborted"):
-        match = re.search(pattern, text, re.IGNORECASE | re.MULTILINE)
-        if match:
-            line = text[match.start():].splitlines()[0]
-            raise BenchError(f"ngspice reported '{line.strip()}' in {log}")
-    results = {}
-    for key, value in re.findall(r"^result (\w+) (\S+)$", text, re.MULTILINE):
-        try:
-            results[key] = float(value)
-        except ValueError:
-            raise BenchError(f"{deck.name}: {key} is not a number: {value}") from None
-        if not math.isfinite(results[key]):
-            raise BenchError(f"{deck.name}: {key} is {value}")
-    return results
-
-
-def run_spice(folder, name, lines):
-    return finish_spice(start_spice(folder, name, lines))
-
-
-def need(results, deck, *keys):
-    missing = [key for key in keys if key not in results]
-    if missing:
-        raise BenchError(f"{deck} gave no {', '.join(missing)}")
-    return [results[key] for key in keys]
 
 
 def weights(folder, vref):
@@ -420,10 +355,7 @@ def main():
         transition = offset(folder, vcm)
         noise_v = noise(folder)
     except BaseException:
-        process, output = converter_run[:2]
-        process.kill()
-        process.wait()
-        output.close()
+        stop_spice(converter_run)
         raise
     transistor_codes = finish_converter(converter_run)
 
