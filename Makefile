@@ -5,9 +5,10 @@ export PDK_ROOT
 export PDK := ihp-sg13g2
 
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS := bias comparator bpswitch topswitch cdac
+CELLS := bias comparator bpswitch topswitch cdac cdac10 trimswitch bpswitch10 bpdrive10 bpphase10 topswitch10 vneg
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 COSIM := build/cosim/sar_logic_cosim.so
+COSIM10 := build/cosim10/sar_logic10_cosim.so
 PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -28,14 +29,20 @@ build/xschem/%.spice: cells/%.sch
 	  --tcl 'set undo_type memory' -o $(CURDIR)/build/xschem $< > build/xschem/$*.log 2>&1
 	@test -s $@ || { cat build/xschem/$*.log; echo "no netlist for $*"; exit 1; }
 
-# Build the SAR logic for d_cosim
-cosim: $(COSIM)
+# Build the SAR logic for d_cosim, 8 bits for huesar8 and 10 bits for huesar10
+cosim: $(COSIM) $(COSIM10)
 
 $(COSIM): rtl/sar_logic_cosim.v rtl/sar_logic.sv
 	@rm -rf build/cosim && mkdir -p build/cosim
 	@echo "building $@ with Verilator"
 	@cd build/cosim && ngspice -b vlnggen ../../rtl/sar_logic_cosim.v ../../rtl/sar_logic.sv > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
 	@test -s $@ || { cat build/cosim/vlnggen.log; echo "no shared library built"; exit 1; }
+
+$(COSIM10): rtl/sar_logic10_cosim.v rtl/sar_logic.sv
+	@rm -rf build/cosim10 && mkdir -p build/cosim10
+	@echo "building $@ with Verilator"
+	@cd build/cosim10 && ngspice -b vlnggen ../../rtl/sar_logic10_cosim.v ../../rtl/sar_logic.sv > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
+	@test -s $@ || { cat build/cosim10/vlnggen.log; echo "no shared library built"; exit 1; }
 
 # Draw each analog block in Magic, in a folder of its own
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

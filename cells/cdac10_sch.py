@@ -17,8 +17,8 @@ EDGE_CAP = 0.04
 
 UNIT = 10.0
 
-# Bridge square side in um, sized on the wire estimates below with 25 fF standing for the TOPL top switch
-BRIDGE_SIDE = 10.43
+# Bridge square side in um, sized with the wire estimates below and the TOPL top switch on TOPL
+BRIDGE_SIDE = 10.41
 
 # Units of each bit, top plate net first
 GROUPS = [("TOP", "B9", 16), ("TOP", "B8", 8), ("TOP", "B7", 4), ("TOP", "B6", 2), ("TOP", "B5", 1), ("TOP", "BS", 1),
@@ -106,9 +106,9 @@ def cdac10(path):
     sheet.cmim("CB", x, 0, BRIDGE_SIDE, "TOPL", "TOP")
     sheet.text(f"bridge {BRIDGE_SIDE}u square (about {capacitance(BRIDGE_SIDE):.0f} fF), bottom plate on TOP. "
                "Sized so that trim code 16 gives the LSB array a weight of 1/32 at tt, "
-               "(Cb + Cx) = (32 Cu + CpL + Ctrim) / 31, with the wire estimates below and 25 fF on TOPL "
-               "standing for the TOPL top switch. The cdac10 weight deck then reads +0.013 LSB at the 32-code "
-               "boundaries with code 16", x + 100, -10)
+               "(Cb + Cx) = (32 Cu + CpL + Ctrim) / 31, with the wire estimates below and the TOPL top switch "
+               "on TOPL, from the weights that the trim bench measures with both top switches and the comparator. "
+               "Each 0.01 um of side moves the 32-code boundaries by about 0.06 LSB", x + 100, -10)
 
     # trim bank
     for bit, side in enumerate(TRIM_SIDES):
