@@ -14,8 +14,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all build netlists cosim convert check test pending crossings clean
 
-# Main job: convert the five levels at typical
-all: convert
+# Main job: convert the five levels at typical with each converter
+all: convert convert10
 
 build: netlists cosim layout flow
 
@@ -65,29 +65,38 @@ $(addprefix layout-,$(LAYOUT_CELLS)): layout-%:
 plots: layout
 	$(PYTHON_EXE) doc/plots.py
 
-# Run the convert bench at typical
+# Run the convert bench of each converter at typical
+.PHONY: convert10
+
 convert: build
 	signoff sim signoff/huesar8.toml convert --corner tt
 	@grep -E '^conversion [0-9]' build/signoff/huesar8.sim.convert/spec/convert/tt/run.log || { echo "no codes in the convert log"; exit 1; }
+
+convert10: build
+	signoff sim signoff/huesar10.toml convert10 --corner tt
+	@grep -E '^conversion [0-9]' build/signoff/huesar10.sim.convert10/spec/convert10/tt/run.log || { echo "no codes in the convert10 log"; exit 1; }
 
 # Test the measurement scripts and the linearity code on known inputs
 check:
 	$(PYTHON_EXE) -m pytest -v tests
 
 # Test the scripts, measure the layout rules, sign off every configuration and print the open items
-# The converter's run is the long one, and its faults leave most cores idle, so the
-# block configurations run beside it on two cores. Each log is printed whole at the end.
-MAIN_CONFIG := signoff/huesar8.toml
-BLOCK_CONFIGS := $(filter-out $(MAIN_CONFIG),$(CONFIGS))
+# The two converters' runs are the long ones, and their faults and samples leave cores idle, so
+# they run side by side and the block configurations run beside them on two cores. Each log is
+# printed whole at the end.
+MAIN_CONFIGS := signoff/huesar8.toml signoff/huesar10.toml
+BLOCK_CONFIGS := $(filter-out $(MAIN_CONFIGS),$(CONFIGS))
 
 test: build check rules rules-logic
-	@rm -rf build/test && mkdir -p build/test; status=0; \
-	echo "== signoff run $(MAIN_CONFIG), and beside it $(BLOCK_CONFIGS)"; \
-	signoff run $(MAIN_CONFIG) > build/test/huesar8.log 2>&1 & main=$$!; \
+	@rm -rf build/test && mkdir -p build/test; status=0; mains=""; \
+	echo "== signoff run $(MAIN_CONFIGS), and beside them $(BLOCK_CONFIGS)"; \
+	for config in $(MAIN_CONFIGS); do \
+	  signoff run $$config > build/test/$$(basename $$config .toml).log 2>&1 & mains="$$mains $$!"; \
+	done; \
 	for config in $(BLOCK_CONFIGS); do \
 	  signoff run $$config -j 2 > build/test/$$(basename $$config .toml).log 2>&1 || status=1; \
 	done; \
-	wait $$main || status=1; \
+	for main in $$mains; do wait $$main || status=1; done; \
 	for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  cat build/test/$$(basename $$config .toml).log; \

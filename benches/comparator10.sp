@@ -48,6 +48,10 @@ XTOPM vdd 0 vneg top vcm smpt topswitch10
 XTOPL vdd 0 vneg topl vcm smpt topswitch10
 XLOAD vdd 0 vcm top 0 vbn loadout comparator
 
+* A 1 TOhm shunt on every node gives the pump's coupled gates and the off trim plates a path at DC, so
+* the operating point of the noise analysis converges without ngspice's transient fallback.
+.option rshunt=1e12
+
 .control
 set num_threads=1
 
