@@ -44,7 +44,7 @@ Every figure in this datasheet names its source and its run.
      - The stock OpenROAD flow of the SAR logic on sg13g2_stdcell.
 
 The converter, block and model figures come from ``signoff run signoff/huesar8.toml`` in the
-.ci/run of commit @CI@ (SIGNOFF PASS), and the figures of each drawn block alone from
+.ci/run of commit 9d21a3b (SIGNOFF PASS), and the figures of each drawn block alone from
 ``signoff run`` of its own configuration (signoff/cdac.toml, signoff/comparator.toml,
 signoff/bias.toml, signoff/bpswitch.toml and signoff/topswitch.toml) in the same .ci/run, each
 SIGNOFF PASS. The plots are drawn from the outputs of that run by ``make plots``
