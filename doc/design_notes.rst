@@ -408,3 +408,106 @@ Bit weights from full steps
    after its edge and is averaged over the rising and falling edge. The DNL at code 63 is then
    -0.03 LSB at tt and +0.06 LSB at ff_hot (``signoff sim signoff/huesar8.toml model`` at commit
    7ff1d7d).
+
+huesar10
+--------
+
+The entries below were met while the 10-bit converter was built from its schematics. Each
+figure names the deck that gave it; the scratch decks of the block design were run by hand
+with the sign-off's model sections and options and are not committed.
+
+Bridge sized for a stand-in of the TOPL top switch
+   cdac10 was first sized with 25 fF on TOPL standing for the TOPL top switch, whose cell did
+   not exist yet, and a bridge of 10.43 um gave +0.013 LSB at the 32-code boundaries with trim
+   code 16 (cdac10 weights deck). With the real top switches and the comparator on the plates,
+   the trim bench at tt chose code 18, and code 16 gave -0.123 LSB at the boundaries (``signoff
+   sim signoff/huesar10.toml trim10 --corner tt`` on the cells of commit b59d6ba). The switch
+   adds less than the stand-in to TOPL. The bridge was resized to 10.41 um, 0.6 fF smaller, and
+   the search at tt now chooses code 16 with a margin of 15 codes (``signoff run
+   signoff/huesar10.toml`` at commit 153c8d9).
+
+Trim switch of one minimum device
+   A single 0.15 um by 0.13 um NMOS leaked 1.1 to 1.75 nA at ff_hot with its TB node at 0.2 to
+   0.8 V, which would drain an off trim capacitor while the LSB decisions lift TOPL. A longer
+   channel leaked more (18 to 36 nA at 0.5 um), because its threshold is lower in this kit, and a
+   0.15 um device leaks more per um than a 0.3 um one. Three 0.5 um by 0.13 um devices in series
+   leak 0.35 to 0.42 nA and still have 5.6 kOhm at ss_cold (scratch deck of the switch alone). A
+   scratch deck that held TOPL 0.8 V up for 2.5 us at ff_hot moved TOP by -0.033 LSB at code 16
+   through the off switches.
+
+LSB unit switches on VIN
+   The unit switches of B4..B0 never sample, but with their transmission gates on VIN their off
+   NMOS leaked about 40 nA each from VIN at ff_hot, which dropped across the 1 kOhm source and
+   gave -0.446 LSB of sampling error for the 0.85 V wake step (scratch sampling deck of the
+   switches). Their VIN pin is tied to VSS in the core, which gives -0.066 LSB there.
+
+Power-down current of the plate driver
+   The first plate driver, with huesar8's logic and 2 um output stages, drew 222 pA at tt in
+   power-down, 2.64 nA for the eleven. Most of it was gate current of devices that conduct in
+   power-down (30 pA for an on 1 um by 0.13 um NMOS at tt). Every device that conducts in
+   power-down is now near minimum area, and the devices that are off there have longer
+   channels (scratch power-down deck of the switches).
+
+Too few LSB unit switches
+   B4 with two units and B3 with one reached 1/8 LSB only 107 and 134 ns after their edge at
+   ss_cold, too close to the 208 ns window, so the LSB plates keep four, two, one, one and one
+   units (scratch settling deck of the switches).
+
+CPU time of the plate drivers
+   With a driver of huesar8's 32 devices on each of the eleven plates, the drivers were half of
+   the converter's 750 devices, and the convert testbench took 8.5 CPU-minutes at tt
+   (``signoff sim signoff/huesar10.toml convert10 --corner tt`` on the cells of commit b59d6ba,
+   before the drivers were split). The transmission gates of the six sampling plates now share
+   one sampling phase (bpphase10), which enables the plate drivers only once SN has fallen, and
+   each plate driver keeps only the interlocked VREF and VSS gates (bpdrive10, 16 devices). The
+   convert testbench then took 6.3 CPU-minutes with the same codes, and every row of the
+   sampling testbench stayed met at ss_cold and ff_hot.
+
+NMOS dummies of the top switch
+   Half-size NMOS dummies on TOP are on while the sample is held, and their gate current at
+   ff_hot gave 0.75 LSB of droop (scratch deck of the top switch). One long, narrow PMOS dummy on
+   the opposite phase, off while holding, replaced them, and the droop is 0.105 LSB there with
+   VNEG fixed at -0.25 V.
+
+Leakage in the VDD to VNEG domain
+   A 0.15 um by 0.5 um NMOS with VDD to VNEG across it leaked 52 nA at ff_hot, against 11 nA at
+   0.13 um length, so the pull-downs to VNEG have minimum length and the pull-ups of 0.3 um
+   length leak 1.1 nA instead of 6.3 nA (scratch deck of the top switch).
+
+Level shifter loading VNEG
+   The first level shifter of the top switch drew 12 to 37 fC from VNEG at each SMPT edge, which
+   lifted VNEG by 50 to 90 mV. Pull-downs in series with a device gated from the VDD domain cut
+   it to 5 to 8 fC an edge. A static level shifter for the pump's own switches took about 30 fC
+   from VNEG at each clock edge, more than one stroke delivers, and VNEG reached only -0.13 V at
+   tt. The pump's switch gates are now coupled through 20 fF MIM capacitors with cross-coupled
+   clamps, because diode clamps had left their levels at 0 V at ss_cold and -0.39 V at ff_hot
+   (scratch decks of the pump).
+
+TOP dip read through the VCM source
+   The first sampling testbench measured the charge of the TOP dip at R2 from the current of
+   the VCM source, which also feeds the TOPL top switch and the comparator's INP, and read -0.29
+   LSB at ss_cold and -1.23 LSB at ff_hot. The sampling network and split DAC are now one level
+   (huesar10_dac) whose TOP top switch takes VCM on a pin of its own, so the testbench measures
+   that switch alone through an ammeter. It reads -0.0015 LSB at ff_hot (``signoff run
+   signoff/huesar10.toml`` at commit 153c8d9).
+
+Operating point of the noise testbench
+   The comparator's noise testbench of huesar10 also holds the split DAC, the top switches and
+   the pump for the attenuation step, and its operating point needed gmin stepping, which
+   signoff reported as a possibly unsettled node. A 1 TOhm shunt on every node
+   (``.option rshunt=1e12``), as in the offset testbench, lets it converge directly; the noise
+   referred to VIN at ff_hot stayed at 232 uV.
+
+Systematic offset of the drawn comparator
+   The converter's transitions lie about 0.2 LSB above the ideal ones at tt and 1.1 LSB above
+   them at ff_hot. A bisection of the MSB decision on the core (a scratch copy of huesar8's
+   offset testbench for huesar10) gives +0.21 mV at tt and +0.92 mV at ff_hot. The extracted
+   comparator alone, with INN driven through 100 Ohm, decides where INN lies 0.42 mV (tt) and
+   0.79 mV (ff_hot) below INP, while its schematic decides 0.03 mV below it at ff_hot (scratch
+   bisection decks). The offset therefore comes from the drawn comparator, and the same cell
+   sets huesar8's transitions. Making the three unequal pairs of extracted couplings inside the
+   latch equal (CLKC to LATN and LATP, DN and DP to LATN and LATP) moved it only from 0.79 to
+   0.66 mV at ff_hot, so most of it has another cause, not found yet. At ff_hot the 0.85 V level
+   reads 965 against 967, at the edge of the 2 LSB row (``signoff run signoff/huesar10.toml``
+   at commit 153c8d9). The comparator is huesar8's drawn cell and was left as it is; the item
+   is listed in signoff/pending.

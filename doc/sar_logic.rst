@@ -2,7 +2,11 @@ SAR logic
 =========
 
 The SAR logic (``rtl/sar_logic.sv``) runs the conversion sequence, holds the trial code on the
-DAC and loads DOUT. It is checked in two ways. A self-checking testbench runs it in Icarus
+DAC and loads DOUT. Its width is a parameter, ``WIDTH``: huesar8 uses the default of 8 and
+huesar10 sets 10, which takes two sampling cycles and ten decision cycles. The 8-bit instance is
+the same logic as before the parameter was added: with the src attributes left out, Yosys gives
+the same netlist in the flow, and the flow's routed DEF is unchanged. The 8-bit logic is checked
+in two ways. A self-checking testbench runs it in Icarus
 inside the real-number model ``huesar8_model``, and the stock OpenROAD flow places and routes
 it on sg13g2_stdcell for timing, DRC and the layout rules.
 
@@ -79,6 +83,11 @@ exactly on a code transition: 1 LSB converted to 0 and mid-scale (0.45 V) to 127
 comparator then kept a bit only when VIN was strictly above the trial level. It now keeps the bit
 when VIN lies on the trial level, as floor(256 VIN / VREF) does, and the design notes record
 the failure and the fix.
+
+The 10-bit instance runs in huesar10's transistor testbenches through d_cosim with Verilator,
+wrapped in ``rtl/sar_logic10_cosim.v`` as one input vector (CLK, EN, COMP) and one output vector
+(SMPT, SMP, DEC, DONE, DAC[9:0], DOUT[9:0]). It has no self-checking testbench of its own yet,
+because that testbench runs around the real-number model, which huesar10 does not have yet.
 
 The planted fault ``tests/faults/sar_trial_bit_kept.patch`` keeps every trial bit whatever COMP
 says, so every conversion ends at 255. The faults check of ``signoff run signoff/huesar8.toml`` at

@@ -65,3 +65,13 @@ to `+codes=FILE`.
 | `+stimulus=dc +vin=V +conversions=N` | one level |
 | `+stimulus=ramp +low=V +high=V +conversions=N` | linear ramp over N + 1 conversion periods |
 | `+stimulus=sine +middle=V +amplitude=V +cycles=M +conversions=N` | M cycles over N conversions |
+
+## Bridge trim arithmetic
+
+`model/trim.py` holds the arithmetic of huesar10's trim search, generic in the number of bits. It
+computes the DAC level of every code from the bit weights (MSB first, TOP steps per volt on each
+plate), the DNL of codes 1 to 2^N - 2 in LSB of the input weight, the worst DNL of each trim code,
+the chosen code (the least worst DNL, a tie going to the code nearer the middle) with its distance
+from the ends of the range, and the DNL of the two codes either side of a boundary from a ramp of
+equal steps. Its tests are in tests/test_trim.py. The trim bench (benches/trim10.py) uses it on
+the weights that benches/cdac10_weights.py measures for every trim code.
