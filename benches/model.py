@@ -9,8 +9,8 @@ import sys
 # Import the project's model package in place of this script, which has the same name
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path[0] = str(ROOT)
-from benches.spice_run import (BenchError, deck_head, environment, finish_spice, need, run_spice,  # noqa: E402
-                               start_spice, stop_spice)
+from benches.spice_run import (SUPPLIES, BenchError, deck_head, environment, finish_spice, need,  # noqa: E402
+                               run_spice, start_spice, stop_spice)
 from model import linearity  # noqa: E402
 
 LEVELS = [0.45, 0.05, 0.85, 0.25, 0.65]
@@ -24,17 +24,6 @@ CYCLES = 1945
 BACKOFF_DB = 0.5
 OFFSET_WINDOW = 0.00625
 OFFSET_STEPS = 8
-
-
-# Supplies and references of the converter testbenches, through their source resistances
-SUPPLIES = [
-    "VDDA vdda 0 {vdd}",
-    "VDDD vddd 0 {vddd}",
-    "VREFSRC vref_src 0 {vref}",
-    "RREF vref_src vref 100",
-    "VCMSRC vcm_src 0 {vcm}",
-    "RCM vcm_src vcm 100",
-]
 
 
 def weights(folder, vref):

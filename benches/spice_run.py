@@ -11,6 +11,17 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 STDCELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 
+# Supplies and references of the converter testbenches, through their source resistances
+SUPPLIES = [
+    "VDDA vdda 0 {vdd}",
+    "VDDD vddd 0 {vddd}",
+    "VREFSRC vref_src 0 {vref}",
+    "RREF vref_src vref 100",
+    "VCMSRC vcm_src 0 {vcm}",
+    "RCM vcm_src vcm 100",
+]
+
+
 class BenchError(Exception):
     pass
 

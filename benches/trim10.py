@@ -10,8 +10,8 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path[0] = str(ROOT)
 from benches import cdac10_weights  # noqa: E402
-from benches.spice_run import (BenchError, environment, finish_spice, need, start_spice,  # noqa: E402
-                               stop_spice)
+from benches.spice_run import (SUPPLIES, BenchError, environment, finish_spice, need,  # noqa: E402
+                               start_spice, stop_spice)
 from model import trim  # noqa: E402
 
 BITS = 10
@@ -91,12 +91,7 @@ def converter_lines(title, code, vin_points, conversions):
              f".include {ROOT / 'spice/huesar10_core.spice'}",
              f".include {ROOT / 'spice/huesar10.spice'}",
              f".model sar_logic10_model d_cosim(simulation=\"{ROOT / 'build/cosim10/sar_logic10_cosim.so'}\" delay=1n)",
-             "VDDA vdda 0 {vdd}",
-             "VDDD vddd 0 {vddd}",
-             "VREFSRC vref_src 0 {vref}",
-             "RREF vref_src vref 100",
-             "VCMSRC vcm_src 0 {vcm}",
-             "RCM vcm_src vcm 100",
+             *SUPPLIES,
              "VCLK clk_src 0 PULSE(0 {vddd} 333.333n 1n 1n 207.333n 416.667n)",
              "RCLK clk_src clk 50",
              "VEN en_src 0 PWL(0 0 1.1687u 0 1.1697u {vddd})",
