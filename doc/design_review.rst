@@ -3,7 +3,8 @@ Design review
 
 The plan of huesar8 was reviewed against its specification before design work started. A second
 set of cases was raised later against the plan and the specification, a third against the
-layout, model and crossing plan, and a fourth against the drawn core and the droop fix. Each finding is kept below with its failing case, its severity,
+layout, model and crossing plan, a fourth against the drawn core and the droop fix, and the cases
+T1 to T6 against the plan of huesar10. Each finding is kept below with its failing case, its severity,
 the fix and the testbench or run that covers it.
 
 The converter, block and model figures come from ``signoff run signoff/huesar8.toml`` in the
@@ -263,3 +264,83 @@ Cases of the drawn-core review
        referred to VIN, reads 49.0, 48.6 and 48.9 dB against 45 dB. startup: 1.00, 0.62 and
        1.60 uA in the sense device, and 0.66, 0.42 and 1.11 uA at the diode's own drain
        voltage. convert: VDDA 10.29 uW, VREF 0.197 uW and VCM -0.006 uW at tt.
+
+Cases of the huesar10 review
+----------------------------
+
+huesar10 was reviewed with the drawn core of huesar8, before its cells were designed. Its figures
+come from ``signoff run signoff/huesar10.toml`` in the .ci/run of commit 4a8553b, with
+huesar10's own cells simulated from their schematics and the bias and comparator from their
+extracted layouts. That run ends in SIGNOFF OPEN, with the model and offset rows listed in
+signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, with the figures measured
+   * - T1
+     - With about 5 pF on TOP, huesar8's top switch would leave about 16 LSB unsettled at F1 of
+       the start-up conversion at ss_cold, a switch wide enough for the recovery would droop
+       about 4 LSB at ff_hot, and B9 drives twice B7's load in a 208 ns window.
+     - blocking
+     - topswitch10: one 1.5 um by 0.2 um NMOS whose gate is held at VNEG while holding, from the
+       charge pump vneg clocked by CLK and stopped in power-down, a minimum PMOS helper for TOP
+       above VCM, and a long PMOS dummy on the opposite phase. Unit bottom-plate switches with
+       minimum VREF and VSS devices, 16 of them on B9.
+     - sampling10: top10_recovery 0.00003 LSB at ss_cold (time constant 69.5 ns) against 0.125
+       LSB, b9_settling -0.00004 LSB at ss_cold, top10_droop 0.061 LSB at ff_hot with TOP at
+       0.017 V and the gate at -0.239 V. convert10: startup10_conversion 0, 0 and -1 LSB and
+       levels10 within -1 to 0 LSB at ss_cold; vneg_start -0.222, -0.202 and -0.228 V at the
+       first sampling instant.
+   * - T2
+     - One switch size for every plate, four times huesar8's, leaves about 8 ns of tracking
+       spread at ss_cold, 0.3 LSB rms of distortion against the 56 dB budget.
+     - serious
+     - bpswitch10, one unit switch per unit capacitor of the sampling plates (16 on B9, 1 on
+       S), with a transmission gate of 1 um by 0.5 um and 3 um by 0.5 um, so every plate
+       tracks with the same time constant.
+     - sampling10: tracking10_spread 1.03 ns (tt), 2.98 ns (ss_cold) and 1.24 ns (ff_hot)
+       against 4 ns. sndr10 at ss_cold is not measured until huesar10's model is built
+       (signoff/pending).
+   * - T3
+     - Catt multiplies the comparator noise referred to VIN to about 0.4 LSB at ff_hot against
+       0.3 LSB, and more preamplifier current in the shared cell would change huesar8's rows.
+     - serious
+     - No attenuation on TOP (T1), and huesar8's comparator is kept only while its noise
+       referred to VIN stays under 0.26 mV at ff_hot.
+     - comparator10, an estimate from .noise referred to VIN through the measured attenuation
+       on TOP (0.953, 0.955 and 0.951): 196 uV (tt), 182 uV (ss_cold) and 232 uV (ff_hot)
+       against 260 uV, so huesar10 keeps huesar8's comparator, whose rows did not change.
+   * - T4
+     - Off trim capacitors float on leaking switches and drain while the LSB decisions lift
+       TOPL at ff_hot, which step-response weights cannot see, and a code chosen at every
+       corner would hide it.
+     - serious
+     - The code is chosen once at tt and held (spice/huesar10_trim.spice, checked by trim_held).
+       Each trim switch is three 0.5 um by 0.13 um NMOS in series, which leak 0.35 to 0.42 nA
+       at ff_hot against 1.1 to 1.75 nA for one minimum device (design notes).
+     - trim10: trim_held 0 at tt; trimmed_dnl10 from the weights with code 16 within -0.034 to
+       0.010 LSB at the three corners, where code 16 is also the best code; boundary10_hot 0 LSB
+       for codes 511 and 512 from a transistor ramp of 19 conversions in steps of 0.2 LSB at
+       ff_hot. convert10: levels10 -2 to 0 LSB at the three corners.
+   * - T5
+     - A converter run for each of 20 mismatch samples at three corners would add about
+       300 CPU-minutes to CI.
+     - minor
+     - The mismatch search runs on the cdac10 weights alone (8 s of ngspice a sample); CI runs
+       the transistor conversions only at the nominal corners.
+     - trim10's 20 samples at tt. The .ci/run of commit 4a8553b took 27.7 minutes and
+       170 CPU-minutes on 8 cores for both converters and the block configurations.
+   * - T6
+     - huesar8's 5.6 um unit would give a DNL sigma of 0.32 LSB at code 512, which the bridge
+       trim cannot correct.
+     - serious
+     - A unit of 10 um square (151.6 fF), so TOP carries about 5 pF, with every switch scaled
+       with it.
+     - dnl10_mismatch over 20 samples of the kit's MIM mismatch, each trimmed at tt:
+       -0.268 to 0.249 LSB against 0.5 LSB, with codes 15 to 18 chosen.

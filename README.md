@@ -105,10 +105,105 @@ sample is held, which holds the top switch's TOP-side device at a negative gate-
 ones, so levels just above a transition read one code low. The drawn analog blocks measure
 8162.5 um2 together and the routed SAR logic 101.2 um square (10243.5 um2); the core's top
 level is not drawn yet. `.ci/run` on a clean clone with an empty HOME took 950 s (15.8 min) on
-8 cores at commit 9d21a3b. The design review (doc/design_review.rst) lists each finding with
+8 cores at commit 9d21a3b. With huesar10 beside it, the .ci/run of commit 4a8553b took 1662 s
+(27.7 min) and 170 CPU-minutes on 8 cores, and every huesar8 and block figure in its values.csv
+equals that of a `make test` of commit f94ca27, the last commit before huesar10. The design review (doc/design_review.rst) lists each finding with
 the run that covers it, doc/layout.rst the layout of every block and its extracted wiring,
 doc/sar_logic.rst the logic testbench and flow, doc/crossings.rst the crossing runs, and
 signoff/pending every item that is not met.
+
+## huesar10
+
+huesar10 is the 10-bit version of huesar8 with a trimmed bridge. It serves the same channel
+(0 to 0.9 V from 1 kOhm, 1.08 to 1.32 V, -40 to 125 C, the same VREF and VCM) at the same
+200 kS/s from a 2.4 MHz clock: twelve cycles a conversion, two to sample and ten to decide. Its
+unit capacitor is a 10 um square MIM (about 152 fF), sized by MIM mismatch rather than kT/C, so
+TOP carries about 5 pF. The LSB array of 32 units acts on TOP through the bridge at 1/32, and a
+bank of five binary MIM capacitors (Cu/10 to 16 Cu/10) on TOPL, each switched to VSS from
+TRIM[4:0], sets the load of TOPL and so the bridge ratio in steps of about 0.09 LSB. The code is
+chosen once at tt and 27 C, as a production tester would, and held at every corner; the
+testbenches drive the code in spice/huesar10_trim.spice (16). The bottom-plate switches are
+parallel unit switches, one per unit capacitor on the sampling plates, so every plate tracks
+VIN with the same time constant. The top switches hold their TOP-side gate at about -0.25 V
+from a small charge pump while the sample is held, which keeps their leakage off TOP at 125 C
+without huesar8's attenuation capacitor. The bias and the comparator are huesar8's drawn cells,
+simulated from their extracted layouts; huesar10's own cells are schematics with wire
+estimates. The SAR logic is huesar8's RTL with its width set to 10.
+
+```
+        VREF   VIN (1 kOhm source)                              VCM
+          |     |                                                |
+   +------v-----v------+  B9..B5, BS  +---------------+ TOP  +---v---------+
+   | bpphase10 and     |------------->| cdac10        |----->| topswitch10 |<-- VNEG
+   | 6 bpdrive10,      |              | MSB 16..1 + S |      +-------------+
+   | 32 bpswitch10     |              | bridge Cb     | TOPL +-------------+
+   +-------------------+  B4..B0      | LSB 16..1 + T |----->| topswitch10 |<-- VNEG
+   | 5 bpdrive10,      |------------->| trim bank     |      +-------------+
+   | 9 bpswitch10      |              +-------+-------+          +------+
+   +---^--------^------+                      | TB4..TB0         | vneg |<-- CLK, EN
+       | D9..D0 | SMP              5 trimswitch <-- TRIM[4:0]    +------+
+   +---+--------+------+              +-------------+
+   | sar_logic         |<----COMP-----| comparator  |<---- VCM, TOP
+   | WIDTH = 10        |-----CLKC---->| (huesar8's) |<-- VBN --+------+
+   | (d_cosim)         |              +-------------+          | bias |<-- EN
+   +--^-----^-------+--+                                       +------+
+      |     |       | DOUT[9:0], DONE
+     CLK    EN
+```
+
+| Port | Direction | Description |
+|---|---|---|
+| CLK | input | 2.4 MHz clock, 50% duty |
+| TRIM[4:0] | input | bridge trim code, static while EN is high, from the chip's fuses or a register |
+| DOUT[9:0] | output | result of the last conversion |
+
+The other ports are those of huesar8. One LSB is VREF / 1024 (0.88 mV) and the ideal code is
+floor(1024 VIN / VREF).
+
+### Results
+
+Every figure below comes from `signoff run signoff/huesar10.toml` in the .ci/run of commit
+4a8553b, on a clean clone with an empty HOME, which ends in SIGNOFF OPEN: 20 of its 25 rows are
+met and the other five are listed in signoff/pending, because the real-number model of huesar10
+(dnl10, missing_codes10, sndr10, agreement10) and its offset testbench over mismatch samples
+(offset10) are not built yet. In the Source column, schematic means transistors with huesar10's
+own cells from their schematics and the bias, comparator and kit standard cells extracted from
+their layouts. The limits are the project's own, in signoff/huesar10.limits.toml (the rows of
+the plan) and signoff/huesar10.toml (rows at the budgets of the blocks).
+
+| Row | Limit | tt | ss_cold | ff_hot | Source | Bench |
+|---|---|---|---|---|---|---|
+| levels10 | +-2 LSB | -1 to 0 | -1 to 0 | -2 to -1 | schematic | convert10 |
+| levels10_typical | +-2 LSB at tt | -1 to 0 | | | schematic | convert10 |
+| startup10_conversion | +-2 LSB | 0 | 0 | -1 | schematic | convert10 |
+| power10 | 60 uW at tt | 11.77 uW | | | schematic | convert10 |
+| powerdown10 | 100 nA at tt | 5.26 nA | | | schematic | powerdown10 |
+| dnl10, missing_codes10, sndr10, agreement10 | 0.5 LSB, 0, 56 dB, 1 LSB | not built | | | model | |
+| offset10, 20 samples | +-20 mV at tt | not built | | | schematic | |
+| dnl10_mismatch, 20 samples | +-0.5 LSB at tt | -0.268 to 0.249 | | | cdac10 weights | trim10 |
+| trim_margin | 2 codes at tt | 15 (code 16) | | | schematic | trim10 |
+| boundary10_hot | +-0.5 LSB at ff_hot | | | 0 (to 0.2 LSB) | schematic | trim10 |
+| trim_held | 0 codes at tt | 0 | | | schematic | trim10 |
+| trimmed_dnl10 | +-0.3 LSB | -0.034 to 0.009 | -0.034 to 0.009 | -0.026 to 0.010 | schematic | trim10 |
+| bridge10_weight | +-0.3 LSB | -0.011 | -0.013 | 0.028 | schematic | sampling10 |
+| sampling10_settling | +-0.125 LSB | 0.0077 | 0.0006 | 0.099 | schematic | sampling10 |
+| top10_recovery | +-0.125 LSB | 0.0000002 | 0.00003 | -0.00001 | schematic | sampling10 |
+| b9_settling | +-0.125 LSB | 0.00006 | -0.00004 | -0.0058 | schematic | sampling10 |
+| top10_droop | +-0.25 LSB | -0.0042 | -0.0030 | 0.061 | schematic | sampling10 |
+| tracking10_spread | 4 ns | 1.03 ns | 2.98 ns | 1.24 ns | schematic | sampling10 |
+| top10_dip | +-0.05 LSB | 0.000003 | -0.00008 | -0.0015 | schematic | sampling10 |
+| vneg_level | -0.35 to -0.15 V | -0.256 to -0.197 V | -0.231 to -0.183 V | -0.262 to -0.195 V | schematic | convert10 |
+| vneg_start | -0.35 to -0.15 V | -0.222 V | -0.202 V | -0.228 V | schematic | convert10 |
+| comparator10_noise (estimate) | 260 uV | 196 uV | 182 uV | 232 uV | extracted comparator | comparator10 |
+
+The converter's transitions lie about 0.2 LSB above the ideal ones at tt and 1.1 LSB above them
+at ff_hot, where 0.85 V reads 965 against 967, at the edge of levels10. Most of that offset is
+the drawn comparator's own (design notes); it is listed in signoff/pending. The power is 10.80 uW
+from VDDA, 1.00 uW from VREF and -0.04 uW from VCM at tt. The comparator noise is an estimate
+from .noise, referred to VIN through the attenuation on TOP (0.95), and it stays under the
+260 uV that the 10-bit budget allows, so huesar10 keeps huesar8's comparator. The 20 mismatch
+samples chose trim codes 15 to 18. A run of signoff/huesar10.toml alone, at commit 153c8d9 on
+8 cores, took 11.6 minutes and 82 CPU-minutes.
 
 ## Building and testing
 
@@ -122,7 +217,7 @@ not. .ci/run builds a Python environment with pytest and matplotlib on top of th
 KLayout Python.
 
 ```
-make            # netlist the cells, draw the analog blocks, route the logic and convert at tt
+make            # build everything and convert with both converters at tt
 make test       # script tests, layout rules, signoff run on every configuration, open items
 make model      # the model bench at tt
 make logic      # the logic testbench and reset test
@@ -130,14 +225,16 @@ make plots      # redraw the datasheet plots from the last signoff run
 make crossings  # block benches and convert at the crossings, outside CI
 ```
 
-`make build` netlists the cells, builds the d_cosim library, draws the five analog blocks into
-build/layout (`make layout`, or `make layout-CELL` for one) and runs the OpenROAD flow of the
-SAR logic into build/flow (`make flow`). `make test` runs the tests of the linearity code and
-of the measurement scripts with pytest (`make check`), measures the layout rules on every drawn
-block and on the routed logic (`make rules`, `make rules-logic`), runs `signoff run` on
-signoff/huesar8.toml (the whole converter, which includes the locked limits
-signoff/huesar8.limits.toml) and, beside it, on the configuration of each drawn block
-(signoff/cdac.toml, signoff/comparator.toml, signoff/bias.toml, signoff/bpswitch.toml and
+`make build` netlists the cells, builds the d_cosim libraries of the 8-bit and 10-bit logic,
+draws the five analog blocks into build/layout (`make layout`, or `make layout-CELL` for one)
+and runs the OpenROAD flow of the SAR logic into build/flow (`make flow`). `make test` runs the
+tests of the linearity code, the trim arithmetic and the measurement scripts with pytest
+(`make check`), measures the layout rules on every drawn block and on the routed logic
+(`make rules`, `make rules-logic`), runs `signoff run` on signoff/huesar8.toml (the whole
+converter, which includes the locked limits signoff/huesar8.limits.toml) and
+signoff/huesar10.toml (the 10-bit converter, with its own limits in
+signoff/huesar10.limits.toml) side by side, and beside them on the configuration of each drawn
+block (signoff/cdac.toml, signoff/comparator.toml, signoff/bias.toml, signoff/bpswitch.toml and
 signoff/topswitch.toml), prints their logs from build/test and then prints signoff/pending.
 .ci/run builds everything from a clean clone and runs `make test`.
 
@@ -169,13 +266,13 @@ input and power-down rules and every figure.
 
 | Path | Contents |
 |---|---|
-| cells/ | leaf schematics (xschem), and the script that writes the regular cdac array |
+| cells/ | leaf schematics (xschem) of both converters, and the scripts that write the regular cdac and cdac10 arrays |
 | layout/ | Magic scripts of the five drawn blocks, their shared painting procedures, the EXTBlock marker and the layout rule script |
-| spice/ | upper levels, huesar8_core (analog) and huesar8 (with the logic) |
-| rtl/ | SAR logic, its d_cosim wrapper and the real-number model huesar8_model |
-| model/ | NumPy linearity code, the model's testbench and its description |
+| spice/ | upper levels: huesar8_core (analog) and huesar8 (with the logic); huesar10_dac (sampling network and split DAC), huesar10_core and huesar10, and the trim code that huesar10's testbenches drive |
+| rtl/ | SAR logic (generic in its width), its 8-bit and 10-bit d_cosim wrappers and the real-number model huesar8_model |
+| model/ | NumPy linearity code, the bridge trim arithmetic, the model's testbench and its description |
 | flow/ | OpenROAD flow script of the SAR logic, its constraints and the fill step |
-| benches/ | ngspice testbenches and the command benches model, logic and flow |
+| benches/ | ngspice testbenches and the command benches model, logic, flow and trim10 |
 | signoff/ | sign-off configurations, locked limits and open items |
 | crossings/ | configuration of the crossing corners, run by `make crossings` |
 | tests/ | pytest cases, the logic testbenches (tests/logic/), test inputs (tests/cases/) and planted faults (tests/faults/) |
