@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 # Bridge trim bench of huesar10
 
+import math
 import os
 import pathlib
 import re
@@ -225,7 +226,8 @@ def nominal(folder, corner, vref):
     print(f"trimmed_dnl_lsb = {held.smallest:.4f}")
 
     # Report the five levels converted with the held code
-    ideal = [int(level * 2 ** BITS / vref) for level in LEVELS]
+    # Round before the floor, because 0.45 V lies exactly on the 511 to 512 transition
+    ideal = [math.floor(round(level * 2 ** BITS / vref, 9)) for level in LEVELS]
     for level, word, target in zip(LEVELS, level_codes, ideal):
         print(f"VIN {level} V: code {word}, ideal {target}")
         print(f"trimmed_err_lsb = {word - target}")
