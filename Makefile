@@ -5,7 +5,7 @@ export PDK_ROOT
 export PDK := ihp-sg13g2
 
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS := bias comparator bpswitch topswitch cdac cdac10 trimswitch bpswitch10 bpdrive10 bpphase10 topswitch10 vneg
+CELLS := bias comparator bpswitch topswitch toplswitch cdac cdac10 trimswitch bpswitch10 bpdrive10 bpphase10 topswitch10 vneg
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 COSIM := build/cosim/sar_logic_cosim.so
 COSIM10 := build/cosim10/sar_logic10_cosim.so
@@ -126,6 +126,7 @@ build/flow/flow_time.txt: rtl/sar_logic.sv $(wildcard flow/*)
 	flow/run_flow.sh
 
 # Crossings of process, supply, temperature and passives, outside CI
+# trialdnl also runs with each of the three transistor corners at both supply and temperature ends.
 CROSSINGS := ss_cold,ff_hot_1v08,ss_cold_bcs,ff_hot_wcs
 CROSSING_BENCHES := startup comparator sampling offset powerdown
 
@@ -138,7 +139,13 @@ crossings: build
 	echo "== convert at $(CROSSINGS)"; \
 	signoff sim crossings/crossings.toml convert --corner $(CROSSINGS) -j 2 \
 	  --out build/crossings/convert || status=1; \
-	cat build/crossings/blocks/spec/table.md build/crossings/convert/spec/table.md || status=1; \
+	for supply in 1.08 1.32; do \
+	  echo "== trialdnl at tt, ss_cold and ff_hot, $$supply V, -40 and 125 C"; \
+	  signoff sim crossings/crossings.toml trialdnl --corner tt,ss_cold,ff_hot --at vdd=$$supply \
+	    --at vddd=$$supply --at temp=-40,125 -j 2 --out build/crossings/trialdnl_$$supply || status=1; \
+	done; \
+	cat build/crossings/blocks/spec/table.md build/crossings/convert/spec/table.md \
+	  build/crossings/trialdnl_1.08/spec/table.md build/crossings/trialdnl_1.32/spec/table.md || status=1; \
 	exit $$status
 
 clean:

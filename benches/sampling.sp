@@ -2,6 +2,7 @@ huesar8 sampling switches and split DAC
 
 .include build/xschem/bpswitch.spice
 .include build/xschem/topswitch.spice
+.include build/xschem/toplswitch.spice
 .include build/xschem/cdac.spice
 
 * supplies and references
@@ -63,7 +64,7 @@ X0 vdd 0 vin vref b0 0 d0 bpswitch
 Xdac top topl b7 b6 b5 b4 b3 b2 b1 b0 bs 0 cdac
 Vcmtop vcm vcmtop 0
 Xtop vdd 0 top vcmtop smpt topswitch
-Xtopl vdd 0 topl vcm smpt topswitch
+Xtopl vdd 0 topl vcm smpt toplswitch
 
 .control
 set num_threads=1
@@ -97,7 +98,7 @@ echo "unit capacitor $&unit F, TOP at the last R2 down to $&dip_low V"
 echo "charge from VCM across that R2 $&charge_edge C, steady leakage $&charge_quiet C"
 
 * resample on a 0.5 ns grid so times map to indices
-linearize v(top) v(vin_src) v(b7) v(b6) v(b5) v(b4) v(bs)
+linearize v(top) v(topl) v(vin_src) v(b7) v(b6) v(b5) v(b4) v(bs)
 let step = 0.5e-9
 let lsb = 0.9/256
 let vcm_ideal = 0.45
@@ -111,6 +112,10 @@ if abs(error_reverse) > abs(error_wake)
   let settle = error_reverse
 end
 echo "wake step error $&error_wake LSB, reverse step error $&error_reverse LSB"
+
+* TOPL's distance from VCM at the reverse step's F1, as charge on its 17 Cu against Cu VREF
+let topl_settle = 17*(v(topl)[13498] - vcm_ideal)/(256*lsb)
+echo "topl_settle_lsb = $&topl_settle"
 
 * B0..B4 steps on the floating array, with the drift of a quiet window removed
 let drift = v(top)[23498] - v(top)[22998]

@@ -12,6 +12,7 @@ NETS = {
     "bias": ["VBN"],
     "bpswitch": ["BOT"],
     "topswitch": ["TOP"],
+    "toplswitch": ["TOPL"],
 }
 
 

@@ -53,6 +53,7 @@ BLOCKS = {
     "bias": (700, DEVICE_LAYERS),
     "bpswitch": (600, DEVICE_LAYERS),
     "topswitch": (500, DEVICE_LAYERS),
+    "toplswitch": (500, DEVICE_LAYERS),
 }
 
 

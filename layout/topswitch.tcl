@@ -1,5 +1,13 @@
 # Top switch layout
 
+# Draw the TOP switch with its PMOS helper unless a wrapper script has chosen the TOPL switch,
+# which has no helper because TOPL rises above VDD
+if {![info exists cell]} {
+    set cell topswitch
+    set plate TOP
+    set helper_drawn 1
+}
+
 # Load the painting procedures
 source [file join [file dirname [file normalize [info script]]] paint.tcl]
 
@@ -61,23 +69,24 @@ proc via1 {x y} {
 }
 
 # Remove old cells first, because load would read them back and draw over them
-set cells {topswitch_top_side topswitch_vcm_side topswitch_dummy_top topswitch_dummy_vcm
-    topswitch_helper topswitch_inv_n topswitch_inv_p topswitch}
-foreach name $cells {
-    file delete -force $name.mag
+foreach name {top_side vcm_side dummy_top dummy_vcm helper inv_n inv_p} {
+    file delete -force ${cell}_$name.mag
 }
+file delete -force $cell.mag
 
 # Draw the devices. MN1 and MN2 stay single fingers as in the schematic, because
 # narrower fingers are weaker per um at ss_cold and slow the TOP recovery.
-set top_side [device topswitch_top_side nmos 1.2 0.13 1 top]
-set vcm_side [device topswitch_vcm_side nmos 1.8 0.13 1 top]
-set dummy_top [device topswitch_dummy_top nmos 0.15 0.13 4 bottom]
-set dummy_vcm [device topswitch_dummy_vcm nmos 0.9 0.13 1 bottom]
-set inv_n [device topswitch_inv_n nmos 0.3 0.13 1 top]
-set helper [device topswitch_helper pmos 0.15 0.13 1 top]
-set inv_p [device topswitch_inv_p pmos 0.6 0.13 1 bottom]
+set top_side [device ${cell}_top_side nmos 1.2 0.13 1 top]
+set vcm_side [device ${cell}_vcm_side nmos 1.8 0.13 1 top]
+set dummy_top [device ${cell}_dummy_top nmos 0.15 0.13 4 bottom]
+set dummy_vcm [device ${cell}_dummy_vcm nmos 0.9 0.13 1 bottom]
+set inv_n [device ${cell}_inv_n nmos 0.3 0.13 1 top]
+if {$helper_drawn} {
+    set helper [device ${cell}_helper pmos 0.15 0.13 1 top]
+}
+set inv_p [device ${cell}_inv_p pmos 0.6 0.13 1 bottom]
 
-load topswitch -silent
+load $cell -silent
 
 # Set the cell outline and the rows (um)
 set width 7.55
@@ -87,15 +96,17 @@ set row_p 3.85
 set wire 0.26
 
 # Place the NMOS row: TOP dummies, MN1, MN2, VCM dummy, inverter
-set md1 [place topswitch_dummy_top $dummy_top 1.6 $row_n]
-set mn1 [place topswitch_top_side $top_side 3.555 $row_n]
-set mn2 [place topswitch_vcm_side $vcm_side 4.605 $row_n]
-set md2 [place topswitch_dummy_vcm $dummy_vcm 5.655 $row_n]
-set mni [place topswitch_inv_n $inv_n 6.805 $row_n]
+set md1 [place ${cell}_dummy_top $dummy_top 1.6 $row_n]
+set mn1 [place ${cell}_top_side $top_side 3.555 $row_n]
+set mn2 [place ${cell}_vcm_side $vcm_side 4.605 $row_n]
+set md2 [place ${cell}_dummy_vcm $dummy_vcm 5.655 $row_n]
+set mni [place ${cell}_inv_n $inv_n 6.805 $row_n]
 
 # Place the PMOS row: helper above MN1, inverter above its NMOS
-set mp1 [place topswitch_helper $helper 3.585 $row_p]
-set mpi [place topswitch_inv_p $inv_p 6.805 $row_p]
+if {$helper_drawn} {
+    set mp1 [place ${cell}_helper $helper 3.585 $row_p]
+}
+set mpi [place ${cell}_inv_p $inv_p 6.805 $row_p]
 
 # Join the five TOP diffusions of the dummy strip and the MN1 drain above the
 # dummy poly ends, so that no TOP metal lies over the dummy gates
@@ -118,15 +129,19 @@ via1 [lindex $md1_columns 1] $top_y
 rect m2 0 [expr {$top_y - $wire / 2.0}] [expr {[lindex $md1_columns 1] + 0.17}] [expr {$top_y + $wire / 2.0}]
 
 # Drop the helper's TOP and VCM columns to MN1's drain and MN2's source in Metal2
-lassign [dict get $mp1 columns] mp1_top mp1_vcm
 set drop_y [expr {$row_p - 0.33}]
-rect m1 [expr {$mp1_top - 0.13}] [expr {$drop_y - 0.15}] [expr {$mp1_top + 0.13}] [expr {$row_p + 0.08}]
-via1 $mp1_top $drop_y
-via1 $top_x [expr {$row_n + 0.3}]
-rect m2 [expr {$top_x - $wire / 2.0}] [expr {$row_n + 0.15}] [expr {$top_x + $wire / 2.0}] [expr {$drop_y + 0.15}]
-rect m1 [expr {$mp1_vcm - 0.13}] [expr {$drop_y - 0.15}] [expr {$mp1_vcm + 0.13}] [expr {$row_p + 0.08}]
-rect m1 [expr {$mp1_vcm - 0.13}] [expr {$drop_y - 0.15}] [expr {$vcm_x + 0.15}] [expr {$drop_y + 0.15}]
-via1 $vcm_x $drop_y
+if {$helper_drawn} {
+    lassign [dict get $mp1 columns] mp1_top mp1_vcm
+    rect m1 [expr {$mp1_top - 0.13}] [expr {$drop_y - 0.15}] [expr {$mp1_top + 0.13}] [expr {$row_p + 0.08}]
+    via1 $mp1_top $drop_y
+    via1 $top_x [expr {$row_n + 0.3}]
+    rect m2 [expr {$top_x - $wire / 2.0}] [expr {$row_n + 0.15}] [expr {$top_x + $wire / 2.0}] [expr {$drop_y + 0.15}]
+    rect m1 [expr {$mp1_vcm - 0.13}] [expr {$drop_y - 0.15}] [expr {$mp1_vcm + 0.13}] [expr {$row_p + 0.08}]
+    rect m1 [expr {$mp1_vcm - 0.13}] [expr {$drop_y - 0.15}] [expr {$vcm_x + 0.15}] [expr {$drop_y + 0.15}]
+    via1 $vcm_x $drop_y
+}
+
+# Bring VCM up to Metal2 for its port
 via1 $vcm_x [expr {$row_n + 0.6}]
 rect m2 [expr {$vcm_x - $wire / 2.0}] [expr {$row_n + 0.45}] [expr {$vcm_x + $wire / 2.0}] [expr {$drop_y + 0.15}]
 
@@ -164,10 +179,12 @@ rect m2 [expr {$out_x - $wire / 2.0}] [expr {$smptb_y - $wire / 2.0}] [expr {$ou
 via1 $out_x $row_p
 
 # Join the helper gate to the inverter output
-set mp1_head [dict get $mp1 head_y]
-set mp1_gate [lindex [dict get $mp1 gates] 0]
-rect m1 [expr {$mp1_gate - 0.13}] [expr {$mp1_head - 0.08}] [expr {$out_x + 0.13}] [expr {$mp1_head + 0.08}]
-rect m1 [expr {$out_x - 0.13}] [expr {$row_p - 0.23}] [expr {$out_x + 0.13}] [expr {$mp1_head + 0.08}]
+if {$helper_drawn} {
+    set mp1_head [dict get $mp1 head_y]
+    set mp1_gate [lindex [dict get $mp1 gates] 0]
+    rect m1 [expr {$mp1_gate - 0.13}] [expr {$mp1_head - 0.08}] [expr {$out_x + 0.13}] [expr {$mp1_head + 0.08}]
+    rect m1 [expr {$out_x - 0.13}] [expr {$row_p - 0.23}] [expr {$out_x + 0.13}] [expr {$mp1_head + 0.08}]
+}
 
 # Tie the substrate along the south edge (VSS) and the n-well along the north edge (VDD)
 rect psd 0.1 0.05 [expr {$width - 0.1}] 0.35
@@ -183,8 +200,8 @@ rect m1 [expr {$vss_x - 0.13}] 0.4 [expr {$vss_x + 0.13}] [expr {$row_n + 0.08}]
 set vdd_x [lindex [dict get $mpi columns] 1]
 rect m1 [expr {$vdd_x - 0.13}] [expr {$row_p - 0.23}] [expr {$vdd_x + 0.13}] [expr {$height - 0.7}]
 
-# Label the ports, TOP on the west edge
-port_label TOP m2 0 [expr {$top_y - $wire / 2.0}] 0.3 [expr {$top_y + $wire / 2.0}]
+# Label the ports, the plate on the west edge
+port_label $plate m2 0 [expr {$top_y - $wire / 2.0}] 0.3 [expr {$top_y + $wire / 2.0}]
 port_label VCM m2 [expr {$vcm_x - $wire / 2.0}] [expr {$drop_y - 0.15}] [expr {$vcm_x + $wire / 2.0}] [expr {$drop_y + 0.15}]
 port_label SMPT m1 [expr {$width - 0.3}] $smpt_y1 $width $smpt_y2
 port_label VSS m1 0 0 $width 0.4
@@ -192,7 +209,7 @@ port_label VDD m1 0 [expr {$height - 0.7}] $width [expr {$height - 0.3}]
 
 # Write the layout
 select top cell
-save topswitch
-gds write topswitch.gds
-puts "topswitch written, bounding box [box values] um"
+save $cell
+gds write $cell.gds
+puts "$cell written, bounding box [box values] um"
 quit -noprompt

@@ -29,6 +29,6 @@ XSW0 VDDA VSS VIN VREF BOT0 VSS D0 bpswitch
 * split DAC and top-plate switches
 XDAC TOP TOPL BOT7 BOT6 BOT5 BOT4 BOT3 BOT2 BOT1 BOT0 BOTS VSS cdac
 XTOPM VDDA VSS TOP VCM SMPT topswitch
-XTOPL VDDA VSS TOPL VCM SMPT topswitch
+XTOPL VDDA VSS TOPL VCM SMPT toplswitch
 
 .ends huesar8_core
