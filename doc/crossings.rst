@@ -6,7 +6,10 @@ ss_cold puts slow transistors with the high-resistance, high-capacitance passive
 -40 C, and ff_hot puts fast transistors with the low passives at 1.32 V and 125 C. A crossing
 combines extremes that those corners keep apart but that the specification's ranges allow. Each
 block testbench runs once at every crossing, and the whole converter converts its five levels
-once at every crossing. These runs are too long for CI and are kept out of it.
+once at every crossing. The trialdnl testbench, which reads the width of codes 15 and 127 from
+the converter's own trial sequence, also runs with typical, slow and fast transistors at each
+end of the supply and temperature ranges. These runs are too long for CI and are kept out of
+it.
 
 Crossing corners
 ----------------
@@ -70,9 +73,12 @@ Run them from the project's root after ``make build``::
 
 The target runs ``signoff sim crossings/crossings.toml`` with the testbenches startup,
 comparator, sampling, offset and powerdown at the four corners (``--samples 0``, two runs side
-by side), then the convert testbench at the four corners, and prints the two tables. The runs
-and their logs are kept in build/crossings/blocks and build/crossings/convert. It takes about
-15 minutes on two cores. A missed row does not stop the target, so every testbench runs, and the
+by side), then the convert testbench at the four corners. It then runs trialdnl at the tt,
+ss_cold and ff_hot corners, each with its passives, at 1.08 V and at 1.32 V (VDDA and VDDD
+together) and at -40 C and 125 C, and prints the four tables. The runs and their logs are kept
+in build/crossings/blocks, build/crossings/convert, build/crossings/trialdnl_1.08 and
+build/crossings/trialdnl_1.32. It took 26.5 minutes and 51 CPU-minutes with two runs side by
+side. A missed row does not stop the target, so every testbench runs, and the
 target fails at the end.
 
 Note the following when you read the tables.
@@ -84,14 +90,18 @@ Note the following when you read the tables.
   of the comparator and the top-switch injection. The 20-sample offset row applies at tt.
 * The row comparator_gain_low_supply sets VDDA to 1.08 V, so it repeats the comparator run at
   each crossing. At the ss corners and at ff_hot_1v08 the repeat is the same run.
+* The trialdnl table names each run by its corner and the supply and temperature set on it, so
+  ``ss_cold temp=125.0`` means slow transistors with the high passives at 125 C. Its row,
+  trial_dnl_low_supply, is titled for the fast, hot, low-supply run that CI makes, but the
+  same limit applies to every run.
 
 Results
 -------
 
-Every figure below comes from ``make crossings`` on commit 9d21a3b, with all five analog blocks
-extracted from their layouts and the kit standard cells extracted from the kit's layout, as in
-CI. Limits are those of the rows in signoff/huesar8.toml and the specification. The ss_cold
-column repeats the figures of the .ci/run of the same commit.
+Every figure below comes from ``make crossings`` on commit c828057, with all six drawn analog
+cells (cdac, comparator, bias, bottom-plate switch, top switch and TOPL switch) extracted from
+their layouts and the kit standard cells extracted from the kit's layout, as in CI. Limits are
+those of the rows in signoff/huesar8.toml and the specification.
 
 Block testbenches
 ~~~~~~~~~~~~~~~~~
@@ -163,15 +173,15 @@ Block testbenches
    * - droop_lsb (sampling)
      - 0.25 LSB
      - 0.0001
-     - 0.101
+     - 0.099
      - 0.0002
-     - 0.112
+     - 0.111
    * - hold_limit_us (sampling), hold before the droop reaches 0.25 LSB
      -
      - over 1000
-     - 9.87
+     - 10.10
      - over 1000
-     - 8.90
+     - 8.98
    * - track_spread_ns (sampling)
      - 20 ns
      - 6.88
@@ -180,10 +190,17 @@ Block testbenches
      - 2.10
    * - boundary_dnl_lsb (sampling)
      - 0.3 LSB
-     - -0.013
-     - 0.156
-     - 0.052
      - -0.023
+     - 0.028
+     - 0.041
+     - -0.032
+   * - topl_settle_lsb (sampling), TOPL's distance from VCM at F1 of the 0.85 to 0.05 V step,
+       as charge
+     -
+     - 0.00000003
+     - 0.0000002
+     - 0.00000004
+     - 0.0000014
    * - dip_lsb (sampling)
      - 0.05 LSB
      - -0.012
@@ -200,7 +217,7 @@ Block testbenches
      - 1000 nA (stretch)
      - 0.54
      - 687
-     - 0.55
+     - 0.54
      - 729
 
 Whole converter
@@ -219,7 +236,7 @@ Whole converter
    * - codes for 0.25, 0.45, 0.05, 0.85, 0.25 and 0.65 V (ideal 71, 128, 14, 241, 71, 184)
      -
      - 70, 127, 13, 241, 70, 184
-     - 70, 127, 14, 241, 70, 184
+     - 70, 127, 13, 241, 70, 184
      - 70, 127, 14, 241, 70, 184
      - 70, 127, 13, 241, 70, 184
    * - err_lsb, five levels
@@ -249,26 +266,62 @@ Whole converter
    * - lowest TOPL (V)
      -
      - 0.418
-     - 0.393
-     - 0.415
-     - 0.376
+     - 0.402
+     - 0.418
+     - 0.378
 
 0.45 V lies exactly on the 127 to 128 transition, and 0.25 V and 0.05 V lie 0.11 LSB and
 0.22 LSB above theirs. The converter's transitions lie a fraction of an LSB above the ideal
 ones (the offset row above, without mismatch, gives 0.68 to 1.46 mV at the MSB), so those
 levels read one code low. The largest error at every crossing is -1 LSB against 2 LSB.
 
+Code widths
+~~~~~~~~~~~
+
+trialdnl prints the DNL of code 15 and of code 127. Each pair below is in that order, against
+a limit of 0.5 LSB.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Transistors and passives
+     - 1.08 V, -40 C
+     - 1.08 V, 125 C
+     - 1.32 V, -40 C
+     - 1.32 V, 125 C
+   * - tt, typical passives
+     - +0.000, +0.011
+     - +0.007, +0.033
+     - +0.004, +0.017
+     - +0.006, +0.029
+   * - ss, wcs passives
+     - -0.027, -0.018
+     - -0.019, -0.001
+     - -0.026, -0.017
+     - -0.019, -0.001
+   * - ff, bcs passives
+     - +0.036, +0.051
+     - +0.037, +0.068
+     - +0.038, +0.057
+     - +0.033, +0.054
+
+The widest code is 127 with fast transistors at 125 C and 1.08 V, the ff_hot_1v08 crossing,
+which is the run of the row trial_dnl_low_supply in CI. With fast transistors both codes read
+0.03 to 0.07 LSB wide at both supplies and both temperatures.
+
 Misses and changes
 ------------------
 
-No row misses its limit at a crossing. ``signoff sim --corner`` also judges the powerdown row,
+No row misses its limit at a crossing, and trialdnl meets its limit at all twelve runs.
+``signoff sim --corner`` also judges the powerdown row,
 whose 100 nA limit the specification sets at tt alone, at the crossings, and reports it as
 missed at ff_hot_1v08 (687 nA) and ff_hot_wcs (729 nA). Against the 1 uA stretch limit for the
 fast and hot corner both are met, so the target ends with an error on a row that does not apply
 there. That is the only failure that the target reports.
 
 The top-plate droop, which missed its row at both fast crossings with the first design (0.642
-and 0.551 LSB at commit 5df6466), now meets it: 0.101 LSB at ff_hot_1v08 and 0.112 LSB at
+and 0.551 LSB at commit 5df6466), now meets it: 0.099 LSB at ff_hot_1v08 and 0.111 LSB at
 ff_hot_wcs, with the attenuation capacitor of the fourth attempt (design notes). TOP's lowest
 level during the droop window is 0.137 to 0.139 V at every crossing.
 
@@ -279,8 +332,11 @@ ff_hot_1v08 (5.37), which is why the row comparator_gain_low_supply runs at ff_h
 1.08 V. It reads 5.43 now. ss_cold_bcs is not a corner of the specification, so its gain stays
 a crossing figure; ss_cold gives 5.35 in CI.
 
-The boundary DNL is largest at ff_hot_1v08 (0.156 LSB, 0.125 LSB with the schematic cdac at
-commit 5df6466), inside its 0.3 LSB budget.
+The boundary DNL lies within -0.032 LSB (ff_hot_wcs) and +0.041 LSB (ss_cold_bcs), inside its
+0.3 LSB budget. In the last decisions TOPL rises to about 1.25 V, above a 1.08 V supply. The TOPL
+switch has no PMOS that could conduct from there toward VCM, so with fast transistors at
+125 C the code widths of trialdnl at 1.08 V lie within 0.014 LSB of those at 1.32 V, and the
+boundary DNL at ff_hot_1v08 is 0.028 LSB.
 
 A first run of the block testbenches, before the bpswitch and topswitch changes of the first
 release (commit 154bec9 with the sampling testbench of commit d422b0b), gave 1032 nA of

@@ -15,8 +15,9 @@ clocked comparator (a resistively loaded preamplifier and a StrongARM latch) com
 MSB-side top plate with the common mode. The two 4-bit arrays are joined by a bridge capacitor,
 sized from the extracted parasitics of the drawn DAC, which sets the weight of the LSB array.
 An attenuation capacitor of six units on the MSB-side top plate keeps that plate above about
-0.14 V while the sample is held, so the top switch does not leak into it at 125 C. A
-beta-multiplier reference biases the comparator and starts by itself when EN rises.
+0.14 V while the sample is held, so the top switch does not leak into it at 125 C. The
+LSB-side top plate rises above a 1.08 V supply in the last decisions, so its switch has no
+PMOS that would conduct from there. A beta-multiplier reference biases the comparator and starts by itself when EN rises.
 
 Where the figures come from
 ---------------------------
@@ -30,9 +31,9 @@ Every figure in this datasheet names its source and its run.
    * - Source
      - Meaning
    * - extracted
-     - Transistor-level ngspice simulation of the whole converter or a block, in which all five
-       analog blocks (cdac, comparator, bias, bottom-plate switch and top switch) are their
-       drawn layouts extracted by Magic (capacitance only), and the kit standard cells of the
+     - Transistor-level ngspice simulation of the whole converter or a block, in which all six
+       analog cells (cdac, comparator, bias, bottom-plate switch, top switch and TOPL switch)
+       are their drawn layouts extracted by Magic (capacitance only), and the kit standard cells of the
        clock gate and the logic buffers are the kit's layouts, extracted the same way. Only the
        wiring between the blocks is not drawn: the core's top level is a SPICE netlist with one
        wire estimate, 15 fF on the comparator clock.
@@ -44,11 +45,11 @@ Every figure in this datasheet names its source and its run.
      - The stock OpenROAD flow of the SAR logic on sg13g2_stdcell.
 
 The converter, block and model figures come from ``signoff run signoff/huesar8.toml`` in the
-.ci/run of commit 9d21a3b (SIGNOFF PASS), and the figures of each drawn block alone from
+.ci/run of commit c828057 (SIGNOFF PASS), and the figures of each drawn block alone from
 ``signoff run`` of its own configuration (signoff/cdac.toml, signoff/comparator.toml,
-signoff/bias.toml, signoff/bpswitch.toml and signoff/topswitch.toml) in the same .ci/run, each
-SIGNOFF PASS. The plots are drawn from the outputs of that run by ``make plots``
-(``doc/plots.py``). A figure given for one corner was simulated at that corner only.
+signoff/bias.toml, signoff/bpswitch.toml, signoff/topswitch.toml and signoff/toplswitch.toml)
+in the same .ci/run, each SIGNOFF PASS. The plots are drawn from the outputs of that run by
+``make plots`` (``doc/plots.py``). A figure given for one corner was simulated at that corner only.
 
 ngspice has no periodic noise analysis, and its devices make no noise in a transient. The
 comparator noise is therefore an estimate from a .noise analysis of the preamplifier, referred
@@ -196,7 +197,7 @@ Converter
    * - Analog supply, reference and common-mode power at 200 kS/s
      - 60 uW at tt
      - 10.48 uW
-     - 5.70 uW
+     - 5.69 uW
      - 20.43 uW
      - extracted
    * - of which VDDA
@@ -231,7 +232,7 @@ Converter
      - extracted
 
 The converter's transitions lie a fraction of an LSB above the ideal ones: without mismatch the
-127 to 128 transition lies 0.85 mV (tt), 0.66 mV (ss_cold) and 1.49 mV (ff_hot) above 0.45 V
+127 to 128 transition lies 0.90 mV (tt), 0.66 mV (ss_cold) and 1.49 mV (ff_hot) above 0.45 V
 (model bench). 0.45 V lies exactly on that transition, and 0.25 V and 0.05 V lie 0.11 LSB and
 0.22 LSB above theirs, so those levels read one code low. The offset figure is the 127 to 128
 transition less 0.45 V, found by bisection on the MSB decision of the sampling network, cdac,
@@ -256,9 +257,9 @@ Linearity and noise
      - Source
    * - DNL over codes 1 to 254, ramp of 64 hits a code (noise estimate)
      - +-0.5 LSB
-     - -0.094 to 0.109 LSB
-     - -0.094 to 0.094 LSB
-     - -0.078 to 0.203 LSB
+     - -0.094 to 0.125 LSB
+     - -0.094 to 0.078 LSB
+     - -0.109 to 0.172 LSB
      - model
    * - Missing codes (noise estimate)
      - 0
@@ -278,6 +279,13 @@ Linearity and noise
      - 0 LSB
      - 0 LSB
      - model and extracted
+   * - DNL of codes 15 and 127 from TOP's residue at each decision of the converter's own
+       trial sequence, fast transistors at 125 C and 1.08 V
+     - +-0.5 LSB
+     - 
+     - 
+     - +0.037 and +0.068 LSB (at 1.08 V)
+     - extracted
    * - DNL over codes 1 to 254 from the extracted cdac's weights
      - +-0.3 LSB (design budget)
      - -0.071 to 0.004 LSB
@@ -301,7 +309,7 @@ The model's DNL comes from a histogram of 64 hits a code, so its resolution is 1
 and most of the spread above is that counting noise with the comparator noise. The DNL from the
 extracted weights has no such noise and shows the cdac alone, without the top switch on TOPL
 (the layout description gives the boundary DNL with it). At the major transitions (codes 63,
-127 and 191) the model reads +0.016, 0.000 and -0.031 LSB at tt. An ideal 8-bit quantiser gives
+127 and 191) the model reads -0.031, 0.000 and -0.031 LSB at tt. An ideal 8-bit quantiser gives
 49.4 dB for the same sine, so the comparator noise estimate, the tracking delay and the DAC
 weights together cost between 0.4 and 0.8 dB.
 
@@ -320,16 +328,16 @@ The model takes its parameters from simulations that the model bench runs at the
      - 170.03
      - 166.71
    * - Bit weights w7 and w3 (VREF / 256)
-     - 84.30, 5.258
-     - 85.02, 5.314
-     - 83.36, 5.187
+     - 84.30, 5.262
+     - 85.02, 5.318
+     - 83.36, 5.191
    * - Tracking delay over 0 to 0.9 V
      - 4.8 to 7.2 ns
      - 22.4 to 29.3 ns
      - 3.3 to 5.2 ns
    * - Comparator offset at its input (nominal devices)
-     - -0.551 mV
-     - -0.427 mV
+     - -0.582 mV
+     - -0.426 mV
      - -0.953 mV
    * - Comparator noise at its input (estimate from .noise)
      - 187 uV rms
@@ -431,13 +439,13 @@ cdac, all extracted, driven through 1 kOhm. The limits are the design budgets of
      - +-0.25 LSB
      - -0.016 LSB
      - 0.0001 LSB
-     - 0.134 LSB
+     - 0.133 LSB
      - extracted
    * - Longest hold of a sample before the droop reaches 0.25 LSB
      - 4 us or more
-     - 62.7 us
+     - 62.2 us
      - over 1000 us
-     - 7.48 us
+     - 7.55 us
      - extracted
    * - Recovery time constant of TOP from VCM + 0.45 V
      - 120 ns
@@ -447,9 +455,9 @@ cdac, all extracted, driven through 1 kOhm. The limits are the design budgets of
      - extracted
    * - DNL at the 16-code boundaries, from the LSB-array weight with the TOPL top switch
      - +-0.3 LSB
-     - 0.011 LSB
-     - -0.013 LSB
-     - 0.041 LSB
+     - 0.0007 LSB
+     - -0.023 LSB
+     - 0.030 LSB
      - extracted
    * - Charge that the TOP dip at R2 after a 0.85 V sample draws through the top switch
      - +-0.05 LSB
@@ -471,8 +479,8 @@ The sample is held on TOP from F1 until bit 0 is decided, eight clock cycles lat
 2 MHz). The droop over that time is largest at ff_hot, where the top switch leaks most, and
 it grows in proportion to the hold time. The sampling testbench measures it over 4 us with TOP
 at its lowest level (after a 0.9 V sample), and the droop reaches its 0.25 LSB budget after
-7.48 us at ff_hot. So at 125 C the clock may run as slow as 1.07 MHz (eight cycles in 7.48 us),
-or a 2 MHz clock may stop for at most about 3.4 us in a conversion. At tt the limit is 62.7 us
+7.55 us at ff_hot. So at 125 C the clock may run as slow as 1.06 MHz (eight cycles in 7.55 us),
+or a 2 MHz clock may stop for at most about 3.5 us in a conversion. At tt the limit is 62.2 us
 (0.13 MHz), and at ss_cold the droop does not reach the budget within 1000 us. Use the 2 MHz
 clock of the specification; these limits are margins, not operating points.
 
@@ -554,9 +562,10 @@ without that wiring.
    * - nine bottom-plate switches (10.0 um by 12.65 um each, abutting in 90 um)
      - 1138.5 um2
      - layout/bpswitch.tcl, ``signoff run signoff/bpswitch.toml`` (126.5 um2 each)
-   * - two top switches (7.55 um by 5.25 um each)
+   * - top switch and TOPL switch (7.55 um by 5.25 um each)
      - 79.3 um2
-     - layout/topswitch.tcl, ``signoff run signoff/topswitch.toml`` (39.6 um2 each)
+     - layout/topswitch.tcl and layout/toplswitch.tcl, ``signoff run signoff/topswitch.toml``
+       and ``signoff run signoff/toplswitch.toml`` (39.6 um2 each)
    * - kit standard cells: the clock gate's inverter and NOR gate, and twelve buffers between
        the logic and the core
      - 121.6 um2
@@ -569,7 +578,7 @@ without that wiring.
      - sum of the above, without the wiring of the core's top level
 
 Each area is the ``CELL.area_um2`` figure of its configuration in the .ci/run of commit
-9d21a3b, where each block is DRC clean and matches its schematic in LVS. doc/layout.rst shows
+c828057, where each block is DRC clean and matches its schematic in LVS. doc/layout.rst shows
 every block.
 
 .. image:: cdac_layout.png
@@ -587,6 +596,9 @@ every block.
 .. image:: topswitch_layout.png
    :alt: top switch layout
 
+.. image:: toplswitch_layout.png
+   :alt: TOPL switch layout
+
 Known limitations
 -----------------
 
@@ -595,8 +607,8 @@ Known limitations
 - Hold VIN within 0.1 V of its sampled value from F1 until R2, as described under Input. A fall
   of 0.8 V in that window moved the held sample by -1.22 LSB at ff_hot and -0.012 LSB at tt in
   the inputstep testbench.
-- At 125 C the sample may be held for at most 7.48 us (clock and hold time), so the clock must
-  not run below 1.07 MHz there.
+- At 125 C the sample may be held for at most 7.55 us (clock and hold time), so the clock must
+  not run below 1.06 MHz there.
 - The comparator noise is an estimate from .noise, because ngspice has no periodic noise
   analysis. The SNDR figures rest on it.
 - The routed SAR logic carries the PDK's fill up to its edge, so anything placed against it

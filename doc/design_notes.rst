@@ -217,28 +217,32 @@ TOP dip at R2
 
 TOPL switch conducting above VDD
    With fast transistors at 125 C on a 1.08 V supply, TOPL rises to about 1.25 V while the LSB
-   nibble is high in the last four decisions, 0.17 V above VDD. The TOPL top switch was then
-   the top switch itself, whose PMOS helper holds its gate and n-well at VDD while the sample is
-   held, so the helper conducted from TOPL toward VCM. TOPL drained, TOP followed through the
-   bridge, and every transition decided with a high LSB nibble came early, so the codes that end
-   in 1111 widened. The trialdnl testbench, which forces the converter's own trial sequence into
-   the core and reads TOP's residue at each decision, gave a DNL of +0.549 LSB for code 15 and
-   +0.580 LSB for code 127 at ff_hot with VDDA and VDDD at 1.08 V, against 0.5 LSB. The same
-   testbench at 1.2 V read +0.081 and +0.108 LSB. A 0.81 pF capacitor held at 1.24 V through
-   the extracted switch lost 2.06 LSB of charge in 4 us at ff_hot and 1.08 V, and 0.028 LSB at
-   1.32 V. The locked corners never put fast transistors at 125 C on the low supply. Only the
-   crossings did, where the sampling testbench's boundary DNL read 0.156 LSB at ff_hot_1v08
-   against -0.013 to +0.041 LSB at the locked corners, inside its 0.3 LSB budget.
+   nibble is high in the last four decisions, 0.17 V above VDD. The TOPL top switch was then the
+   top switch itself, whose PMOS helper holds its gate and n-well at VDD while the sample is held,
+   so the helper conducted from TOPL toward VCM. TOPL drained, TOP followed through the bridge, and
+   every transition decided with a high LSB nibble came early, so the codes that end in 1111
+   widened. The trialdnl testbench, which forces the converter's own trial sequence into the core
+   and reads TOP's residue at each decision, gave a DNL of +0.549 LSB for code 15 and +0.580 LSB
+   for code 127 at ff_hot with VDDA and VDDD at 1.08 V, against 0.5 LSB. The same testbench at 1.2
+   V read +0.081 and +0.108 LSB (``signoff sim`` on commit e7a0273 with the testbench added). A
+   0.81 pF capacitor held at 1.24 V through the extracted switch lost 2.06 LSB of charge in 4 us at
+   ff_hot and 1.08 V, and 0.028 LSB at 1.32 V. The locked corners never put fast transistors at 125
+   C on the low supply. Only the crossings did, where the sampling testbench's boundary DNL read
+   0.156 LSB at ff_hot_1v08 against -0.013 to +0.041 LSB at the locked corners, inside its 0.3 LSB
+   budget.
 
-   TOPL has no use for the helper. It is pulled below VCM at each R0, when the LSB plates fall
-   to VSS, and the bridge lifts it by a few tens of mV at most. From 50 mV above VCM a 0.81 pF
-   capacitor on the NMOS stack alone is within 0.7 mV of VCM after 100 ns at ss_cold, the same
-   as with the helper (a scratch deck run through ``signoff sim`` on both extracted cells). The TOPL switch is therefore a
-   cell of its own, toplswitch: the top switch without its helper, with the same NMOS stack and
-   dummies, drawn by the same script. trialdnl now reads +0.037 and +0.068 LSB at ff_hot and
-   1.08 V, and the held capacitor loses 0.0014 LSB (``signoff sim`` of trialdnl and of the
-   toplswitch configuration). The remaining widening is the droop of TOP itself over the
-   decisions.
+   TOPL has no use for the helper. At each R0 the LSB plates fall to VSS and pull it down by the
+   last LSB code, and an input that steps up lifts it through the bridge by a few tens of mV at
+   most. From 50 mV above VCM a 0.81 pF capacitor on the NMOS stack alone is within 0.7 mV of VCM
+   after 100 ns at ss_cold, the same as with the helper (a scratch deck run through ``signoff sim``
+   on both extracted cells). The TOPL switch is therefore a cell of its own, toplswitch: the top
+   switch without its helper, with the same NMOS stack and dummies, drawn by the same script.
+   trialdnl now reads +0.037 and +0.068 LSB at ff_hot and 1.08 V, and the capacitor held at 1.25 V,
+   TOPL's highest level there, loses 0.0015 LSB (``signoff run`` of signoff/huesar8.toml and
+   signoff/toplswitch.toml in the .ci/run of commit c828057). Over the twelve runs of ``make
+   crossings`` (typical, slow and fast transistors at 1.08 and 1.32 V and at -40 and 125 C)
+   trialdnl lies within -0.027 and +0.068 LSB, and the boundary DNL of the sampling testbench at
+   ff_hot_1v08 fell to 0.028 LSB.
 
 Whole converter
 ---------------

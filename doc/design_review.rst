@@ -4,11 +4,11 @@ Design review
 The plan of huesar8 was reviewed against its specification before design work started. A second
 set of cases was raised later against the plan and the specification, a third against the
 layout, model and crossing plan, a fourth against the drawn core and the droop fix, and the cases
-T1 to T6 against the plan of huesar10. Each finding is kept below with its failing case, its severity,
+T1 to T6 against the plan of huesar10. Case C1 was found in the built converter. Each finding is kept below with its failing case, its severity,
 the fix and the testbench or run that covers it.
 
 The converter, block and model figures come from ``signoff run signoff/huesar8.toml`` in the
-.ci/run of commit 9d21a3b, which simulates all five analog blocks extracted from their layouts
+.ci/run of commit c828057, which simulates all six analog cells extracted from their layouts
 (and the kit standard cells from the kit's layout) and ends in SIGNOFF PASS. The figures of
 each block alone come from its own configuration in the same .ci/run, each SIGNOFF PASS. Every figure that depends on the comparator noise rests
 on an estimate from .noise. A case that is still open stands in signoff/pending.
@@ -30,7 +30,7 @@ Findings of the plan review
        and its top switch draws about 3 LSB of charge from VCM.
      - blocking
      - Only B7..B4 and BS sample VIN. B3..B0 and the termination stay on VSS while sampling.
-     - convert, lowest TOPL 0.400 V (tt), 0.418 V (ss_cold), 0.375 V (ff_hot). The lowest TOP is
+     - convert, lowest TOPL 0.402 V (tt), 0.418 V (ss_cold), 0.377 V (ff_hot). The lowest TOP is
        0.058 V (tt), 0.057 V (ss_cold) and 0.069 V (ff_hot), a dip of a few ns at R2 after the
        0.85 V sample, while B6..B4 and BS reach VSS before B7 reaches VREF. With Catt the dip no
        longer reaches ground (it reached -0.16 to -0.19 V before). The charge that the dip draws
@@ -62,9 +62,9 @@ Findings of the plan review
        on the VCM side for the recovery (design notes).
      - sampling, on the extracted switches and cdac: recovery_ns 10 (tt), 103 (ss_cold), 4
        (ff_hot) against 120. Droop over eight decisions -0.016 (tt), 0.0001 (ss_cold) and
-       0.134 LSB (ff_hot) against 0.25, with TOP at 0.138 V in the droop window (0.799 LSB at
-       ff_hot before Catt). The droop reaches 0.25 LSB after 7.48 us at ff_hot, so the clock
-       may run down to 1.07 MHz there. The top switch's own row, on the extracted switch alone
+       0.133 LSB (ff_hot) against 0.25, with TOP at 0.138 V in the droop window (0.799 LSB at
+       ff_hot before Catt). The droop reaches 0.25 LSB after 7.55 us at ff_hot, so the clock
+       may run down to 1.06 MHz there. The top switch's own row, on the extracted switch alone
        from 0.137 V, reads 0.159 LSB at ff_hot (D2).
    * - R5
      - The tracking delay of the transmission gate grows at mid-range, which distorts a sine
@@ -87,8 +87,8 @@ Findings of the plan review
        wiring adds about 0.26 fF against the 0.3 fF budget. cdac_dnl (cdac configuration, no top
        switch) reads -0.071 to 0.004 LSB (tt), -0.093 to 0.006 LSB (ss_cold) and -0.045 to
        0.003 LSB (ff_hot) against 0.3 LSB. The boundary DNL of the sampling testbench, with the
-       extracted TOPL top switch, is +0.011 (tt), -0.013 (ss_cold) and +0.041 LSB (ff_hot). The
-       model's dnl row reads -0.094 to 0.203 LSB over the three corners against 0.5 LSB, with
+       extracted TOPL top switch, is +0.0007 (tt), -0.023 (ss_cold) and +0.030 LSB (ff_hot). The
+       model's dnl row reads -0.109 to 0.172 LSB over the three corners against 0.5 LSB, with
        no missing code (L1 gives the figures).
    * - R7
      - 0.45 V lies on the 127 to 128 transition and allows only -2.0 LSB.
@@ -96,7 +96,7 @@ Findings of the plan review
      - The DC budget sums to 1.2 LSB and the startup conversion takes 0.25 V.
      - convert, 0.45 V gives 127 at every corner, and 0.25 V and 0.05 V, which lie 0.11 and
        0.22 LSB above a transition, one code low, because the converter's transitions lie 0.2 to
-       0.4 LSB above the ideal ones (the MSB transition 0.85 mV above 0.45 V at tt). 0.85 V and
+       0.4 LSB above the ideal ones (the MSB transition 0.90 mV above 0.45 V at tt). 0.85 V and
        0.65 V give their ideal codes. The largest error is -1 LSB against 2.
    * - R8
      - With the start-up branch open, a noise-free transient can sit at zero current and still
@@ -123,7 +123,7 @@ Findings of the plan review
      - minor
      - 1 nA budget at tt. The bpswitch PMOS pull-ups that are off in power-down have 0.3 um
        channels.
-     - powerdown, 6.40 nA (tt) and 729 nA (ff_hot), so the 1 uA stretch row is met and the 1 nA
+     - powerdown, 6.41 nA (tt) and 729 nA (ff_hot), so the 1 uA stretch row is met and the 1 nA
        budget at tt is missed. The comparator tail carries most of the current at ff_hot.
 
 Cases of the second review
@@ -160,7 +160,7 @@ Cases of the second review
        too, the bpswitch carries 1.26 fF of wiring on BOT (bot_load, against 2 fF) and the top
        switch 1.05 fF on TOP (top_load, against 2 fF), and neither cell has a wire of the other
        net, so no B3..B0 to TOP path is added inside a block. The boundary DNL of the sampling
-       testbench with the extracted switches is +0.011 (tt), -0.013 (ss_cold) and +0.041 LSB
+       testbench with the extracted switches is +0.0007 (tt), -0.023 (ss_cold) and +0.030 LSB
        (ff_hot). The wiring between the blocks is not drawn yet.
 
 Cases of the layout review
@@ -188,10 +188,10 @@ Cases of the layout review
        to the units of the core's north row, which is why B5 carries the most. cdac_dnl, worst
        -0.093 LSB (ss_cold) over codes 1 to 254 against 0.3 LSB. The model's dnl row, on the
        weights that the model bench measures by stepping each bottom plate of the extracted
-       cdac, reads -0.094 to 0.109 LSB (tt), -0.094 to 0.094 LSB (ss_cold) and -0.078 to
-       0.203 LSB (ff_hot) against 0.5 LSB, with no missing code. At codes 63, 127 and 191 the
-       model reads +0.016, 0.000 and -0.031 LSB (tt), -0.016, -0.063 and -0.016 LSB (ss_cold)
-       and +0.094, +0.031 and +0.016 LSB (ff_hot), a few steps of the 1/64 LSB counting
+       cdac, reads -0.094 to 0.125 LSB (tt), -0.094 to 0.078 LSB (ss_cold) and -0.109 to
+       0.172 LSB (ff_hot) against 0.5 LSB, with no missing code. At codes 63, 127 and 191 the
+       model reads -0.031, 0.000 and -0.031 LSB (tt), -0.016, -0.063 and -0.016 LSB (ss_cold)
+       and +0.094, +0.031 and 0.000 LSB (ff_hot), a few steps of the 1/64 LSB counting
        resolution of the ramp of 64 hits a code.
    * - L2
      - Exchanging a B3 unit with a dummy keeps every net on the same devices, so LVS would
@@ -237,7 +237,7 @@ Cases of the drawn-core review
        fourth attempt). Widening the TOP side alone was not enough, because while TOP recovers
        from above VCM the VCM side is the stack's source.
      - sampling at ss_cold with the extracted cdac and switches: top_recovery 103 ns against
-       120 ns, sampling_settling 0.00006 LSB against 0.125 LSB; at ff_hot top_droop 0.134 LSB
+       120 ns, sampling_settling 0.00006 LSB against 0.125 LSB; at ff_hot top_droop 0.133 LSB
        against 0.25 LSB. convert at ss_cold: every level within -1 to 0 LSB, the start-up
        conversion -1 LSB, against 2 LSB.
    * - D2
@@ -247,7 +247,7 @@ Cases of the drawn-core review
      - The top switch's own row starts its 1.13 pF capacitor at 0.137 V, TOP's lowest level
        with Catt (benches/topswitch_droop.sp, which fails when TOP does not start there).
      - topswitch_droop (topswitch configuration): 0.0025 LSB (tt), 0.0002 LSB (ss_cold) and
-       0.159 LSB (ff_hot) against 0.25 LSB, next to top_droop at 0.134 LSB at ff_hot in the
+       0.159 LSB (ff_hot) against 0.25 LSB, next to top_droop at 0.133 LSB at ff_hot in the
        converter's sampling bench.
    * - D3
      - The comparator bench and the model's noise deck fed VBN from an ideal 1 uA into one
@@ -264,6 +264,25 @@ Cases of the drawn-core review
        referred to VIN, reads 49.0, 48.6 and 48.9 dB against 45 dB. startup: 1.00, 0.62 and
        1.60 uA in the sense device, and 0.66, 0.42 and 1.11 uA at the diode's own drain
        voltage. convert: VDDA 10.29 uW, VREF 0.197 uW and VCM -0.006 uW at tt.
+
+Cases found in the converter
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, with the figures measured
+   * - C1
+     - Fast, 125 C, 1.08 V: TOPL reaches 1.25 V, the TOPL switch's PMOS helper conducts, and
+       code 127 is 1.58 LSB wide.
+     - serious
+     - The TOPL switch, toplswitch, has no helper.
+     - trial_dnl_low_supply (trialdnl): +0.037 and +0.068 LSB against 0.5 LSB.
 
 Cases of the huesar10 review
 ----------------------------

@@ -2,9 +2,9 @@ Layout of the analog core
 =========================
 
 Every analog block of huesar8 is drawn: the split DAC (cdac), the comparator, the bias, the
-bottom-plate switch (bpswitch) and the top switch (topswitch). Each is drawn by one short Magic
-Tcl script in ``layout/``, from kit devices made by the kit's generators (``sg13g2::...``) and
-plain Magic paint, with the matching that the block needs and no general router. The painting
+bottom-plate switch (bpswitch), the top switch on TOP (topswitch) and the top switch on TOPL
+(toplswitch). Each is drawn by one short Magic Tcl script in ``layout/``, from kit devices made
+by the kit's generators (``sg13g2::...``) and plain Magic paint, with the matching that the block needs and no general router. The painting
 procedures that the scripts share (a rectangle, a rectangle centred on a point, a port label
 and a subcell placed on a point) are in ``layout/paint.tcl``. ``make layout`` runs each script
 in a folder of its own, ``build/layout/CELL/``, adds the EXTBlock marks that Magic leaves off its rppd resistor bodies
@@ -12,7 +12,7 @@ in a folder of its own, ``build/layout/CELL/``, adds the EXTBlock marks that Mag
 ``make layout-CELL`` draws one block. Each build starts from an empty folder, because Magic
 would otherwise read back the cells of the previous run.
 
-``signoff/huesar8.toml`` gives all five blocks their layout, so every converter bench, the model
+``signoff/huesar8.toml`` gives all six blocks their layout, so every converter bench, the model
 bench and the planted faults simulate them as ``signoff`` extracts them (capacitance only). The
 inverter and NOR gate of the core's clock gate and the buffers between the logic and the core
 are kit standard cells, simulated from the kit's own layout, extracted the same way. Each block
@@ -20,7 +20,7 @@ also has a configuration of kind analog, which judges its DRC with the kit's KLa
 LVS against the schematic, its extracted wiring and one row on the block alone at tt, ss_cold
 and ff_hot.
 
-.. list-table:: Drawn blocks (``signoff run`` of each configuration in the .ci/run of commit 9d21a3b)
+.. list-table:: Drawn blocks (``signoff run`` of each configuration in the .ci/run of commit c828057)
    :header-rows: 1
 
    * - Block
@@ -53,11 +53,17 @@ and ff_hot.
      - signoff/bpswitch.toml
      - bpswitch_settling, settling of one plate of 16 units
      - none
-   * - topswitch (two instances)
+   * - topswitch (on TOP)
      - 7.55 um by 5.25 um
      - 39.6 um2
      - signoff/topswitch.toml
      - topswitch_droop, droop of a fixed capacitor held at TOP's lowest level
+     - none
+   * - toplswitch (on TOPL)
+     - 7.55 um by 5.25 um
+     - 39.6 um2
+     - signoff/toplswitch.toml
+     - toplswitch_droop, charge lost by a fixed capacitor held at TOPL's highest level
      - none
 
 The areas are the ``CELL.area_um2`` figures of ``signoff``. Each configuration ended in SIGNOFF
@@ -78,13 +84,16 @@ PASS: the kit's decks found no DRC error, and LVS matched every block to its sch
 .. image:: topswitch_layout.png
    :alt: top switch layout, NMOS row at the bottom, PMOS row at the top
 
+.. image:: toplswitch_layout.png
+   :alt: TOPL switch layout, the top switch without the PMOS helper
+
 The pictures are made by ``make plots`` (``doc/plots.py``) from the layouts of the .ci/run of
-commit 9d21a3b. The cdac picture shows Activ in grey (the substrate tie ring along the edge), Metal3
+commit c828057. The cdac picture shows Activ in grey (the substrate tie ring along the edge), Metal3
 in blue, Metal4 in green, Metal5 as orange outlines, MIM in red and TopMetal1 in purple. The
 small green squares along its edge are the Metal4 pads of the tie ring's via stacks. The other
-four show NWell in khaki, Activ in green, GatPoly in red, the rppd resistor bodies in pink,
+five show NWell in khaki, Activ in green, GatPoly in red, the rppd resistor bodies in pink,
 Metal1 in blue, Metal2 in orange, Metal3 in purple and Metal4 in teal. Metal5 and the layers
-above it are left out of those four, so the VREF bus of the bpswitch does not show.
+above it are left out of those five, so the VREF bus of the bpswitch does not show.
 
 Split DAC
 ---------
@@ -170,7 +179,7 @@ in the channel. The cell holds no N+ diffusion, so no tie is needed for LU.b.
      - band across the channel along the bottom row
 
 The cell measures 96.2 um by 42.8 um. In ``signoff run signoff/cdac.toml`` in the .ci/run of
-commit 9d21a3b, the kit's KLayout decks find no DRC error (the latch-up, pSD and contact rules
+commit c828057, the kit's KLayout decks find no DRC error (the latch-up, pSD and contact rules
 included), LVS matches the schematic with 71 devices and 12 ports (32 core units, the bridge,
 six Catt units and 32 dummies), and the area is 4116.5 um2 (``cdac.area_um2``).
 
@@ -178,7 +187,7 @@ Extracted couplings
 ~~~~~~~~~~~~~~~~~~~
 
 The figures below are from ``benches/cdac_coupling.py``, which reads the extracted netlist in
-``signoff run signoff/cdac.toml`` in the .ci/run of commit 9d21a3b. The wiring capacitors of a
+``signoff run signoff/cdac.toml`` in the .ci/run of commit c828057. The wiring capacitors of a
 C-only extraction are the same at every corner. With the tie ring the extracted substrate is
 VSS. The script stops with an error if the netlist still holds a substrate node of its own
 (``untied_substrate``), because the rows would then miss every coupling that passes through
@@ -239,14 +248,14 @@ while the top switch was a schematic with a 0.6 um TOP-side device. The fourth d
 doubled that device and its dummies, and the drawn switch brought its own wiring, so the bridge
 was resized to 5.85 um for the extracted switch (design notes). The cdac alone, without the top
 switch on TOPL, therefore reads -0.044 to -0.093 LSB at the 16-code boundaries, and the
-converter, with the switch, -0.013 to +0.041 LSB (below).
+converter, with the switch, -0.023 to +0.030 LSB (below).
 
 ``benches/cdac_weights.sp`` steps each bottom plate of the extracted cdac by VREF and takes
 its weight from the step on TOP. A code k has its threshold at the sum of its bit weights times
 VREF, and the DNL of codes 1 to 254 is taken from those thresholds with the input weight
 (B7..B4 and BS) as full scale. The row ``cdac_dnl`` of ``signoff/cdac.toml`` allows -0.3 to
 0.3 LSB. The figures are from ``signoff run signoff/cdac.toml`` in the .ci/run of commit
-9d21a3b.
+c828057.
 
 .. list-table:: Weights and DNL of the cdac alone
    :header-rows: 1
@@ -278,9 +287,9 @@ VREF, and the DNL of codes 1 to 254 is taken from those thresholds with the inpu
 
 The gain is 0.69, against 0.93 before Catt: the six Catt units and CpM divide every step on
 TOP alike. With the top switches and the bottom-plate switches in place, the sampling bench
-gives a 16-code boundary DNL of +0.011 LSB at tt, -0.013 LSB at ss_cold and +0.041 LSB at
-ff_hot (row ``bridge_weight`` of ``signoff run signoff/huesar8.toml`` in the same .ci/run). The
-MIM units move by up to 10% over the corners while CpL and Cx do not, which is why the
+gives a 16-code boundary DNL of +0.0007 LSB at tt, -0.023 LSB at ss_cold and +0.030 LSB at
+ff_hot (row ``bridge_weight`` of ``signoff run signoff/huesar8.toml`` in the .ci/run of commit
+c828057). The MIM units move by up to 10% over the corners while CpL and Cx do not, which is why the
 boundary DNL moves by about 0.05 LSB from ss_cold to ff_hot.
 
 Rebuilding and checking
@@ -437,7 +446,15 @@ of the VCM side and the inverter's NMOS. MN1 and MN2 are single fingers, as in t
 (design notes). The PMOS row holds the helper above MN1 and the inverter's PMOS. TOP joins the
 dummy diffusions and MN1's drain beyond the ends of the dummy poly, so no TOP metal lies over a
 dummy gate, and it leaves on Metal2 at the west edge, the side that faces the cdac. The cell has
-no bottom-plate wire. Two instances serve TOP and TOPL. LVS matches 10 devices and 5 ports.
+no bottom-plate wire. LVS matches 10 devices and 5 ports.
+
+The TOPL switch, toplswitch, is the same drawing without the PMOS helper and its wires, with
+its plate port named TOPL. ``layout/toplswitch.tcl`` sets the cell name, the port and the
+helper off, and runs ``layout/topswitch.tcl``, which names every subcell after the cell it
+draws. The helper is left out because TOPL rises to about 1.25 V in the last decisions, above
+a 1.08 V supply, where a PMOS with its gate and n-well at VDD conducts toward VCM (design
+notes). The outline and ports are those of the top switch, and LVS matches 9 devices and 5
+ports.
 
 .. list-table:: Top switch ports
    :header-rows: 1
@@ -445,7 +462,7 @@ no bottom-plate wire. Two instances serve TOP and TOPL. LVS matches 10 devices a
    * - Port
      - Layer
      - Place
-   * - TOP
+   * - TOP (topswitch), TOPL (toplswitch)
      - Metal2
      - west edge
    * - VCM
@@ -467,7 +484,7 @@ each net that the architecture's budget names. It stops with an error when the n
 missing, garbled or lacks the block or one of its nets, or when the substrate is a node of its
 own. ``tests/test_wiring.py`` runs it on a small netlist in ``tests/cases/`` whose loads are
 known. The wiring of a C-only extraction is the same at every corner, so each row runs at tt.
-The figures are from the block configurations in the .ci/run of commit 9d21a3b.
+The figures are from the block configurations in the .ci/run of commit c828057.
 
 .. list-table:: Extracted wiring against the budgets of the architecture
    :header-rows: 1
@@ -500,6 +517,10 @@ The figures are from the block configurations in the .ci/run of commit 9d21a3b.
      - top_load
      - 2 fF
      - 1.05 fF
+   * - TOPL (toplswitch)
+     - topl_load
+     - 2 fF
+     - 0.80 fF
 
 Each block has one row on itself alone, simulated from its extracted layout at the three
 corners, in the same .ci/run.
@@ -536,20 +557,32 @@ corners, in the same .ci/run.
      - 0.0025 LSB
      - 0.0002 LSB
      - 0.159 LSB
+   * - toplswitch_droop: charge that a 0.81 pF capacitor held at 1.25 V (TOPL's highest level)
+       loses through one TOPL switch in 4 us, referred to VIN
+     - +-0.25 LSB
+     - -0.0001 LSB
+     - -0.00002 LSB
+     - -0.0015 LSB (also at 1.08 V)
 
 The top switch's row starts its capacitor at 0.137 V, TOP's lowest level with Catt, because a
 capacitor at the 0.03 V of the design without Catt would read about 0.8 LSB through the same
 switch and could not show the fix. It reads a little more than the converter's top_droop
-(0.134 LSB at ff_hot), because its fixed capacitor leaves out the rest of the converter.
+(0.133 LSB at ff_hot), because its fixed capacitor leaves out the rest of the converter.
+
+The TOPL switch's row holds its capacitor at 1.25 V, the highest TOPL of the trialdnl testbench
+at ff_hot and 1.08 V, and runs again at ff_hot with VDD at 1.08 V
+(toplswitch_droop_low_supply), where TOPL lies above VDD. There a PMOS helper with its gate and
+n-well at VDD would drain the capacitor. The TOPL switch has no such helper, and its row reads
+the same at both supplies.
 
 In the converter
 ----------------
 
 ``signoff/huesar8.toml`` gives every drawn block its layout, so every converter bench, the model
-bench and the planted faults simulate all five blocks extracted, with the kit standard cells of
+bench and the planted faults simulate all six blocks extracted, with the kit standard cells of
 the clock gate and the logic buffers extracted from the kit's layout. Only the wiring between
 the blocks is a SPICE netlist, with one wire estimate (15 fF on CLKC). In the .ci/run of commit
-9d21a3b the convert bench gives the codes below at every corner.
+c828057 the convert bench gives the codes below at every corner.
 
 .. list-table:: Convert bench with every block extracted
    :header-rows: 1
@@ -563,22 +596,22 @@ the blocks is a SPICE netlist, with one wire estimate (15 fF on CLKC). In the .c
      - 70, 127, 13, 241, 70, 184
      - -1 LSB
      - 10.48 uW
-     - 0.058 V, 0.400 V
+     - 0.058 V, 0.402 V
    * - ss_cold
      - 70, 127, 13, 241, 70, 184
      - -1 LSB
-     - 5.70 uW
+     - 5.69 uW
      - 0.057 V, 0.418 V
    * - ff_hot
      - 70, 127, 13, 241, 70, 184
      - -1 LSB
      - 20.43 uW
-     - 0.069 V, 0.375 V
+     - 0.069 V, 0.377 V
 
 The ideal codes are 71, 128, 14, 241, 71 and 184. 0.45 V lies exactly on the 127 to 128
 transition, and 0.25 V and 0.05 V lie 0.11 LSB and 0.22 LSB above a transition. The
 converter's transitions lie a fraction of an LSB above the ideal ones: the MSB transition that
-the model bench finds on the transistors lies 0.85 mV (tt), 0.66 mV (ss_cold) and 1.49 mV
+the model bench finds on the transistors lies 0.90 mV (tt), 0.66 mV (ss_cold) and 1.49 mV
 (ff_hot) above 0.45 V, about 0.2 to 0.4 LSB. Those three levels therefore read one code low. The lowest TOP is the short dip at R2 after the 0.85 V sample, now above ground
 at every corner because Catt divides the bottom-plate steps.
 
@@ -614,8 +647,8 @@ wide line on that layer) is printed as "nothing to check", which is not a pass. 
 when every rule that had something to check holds, 1 when a rule is violated, and 2 when the
 GDS is missing, empty, garbled or truncated, or has no usable top cell.
 
-``make rules`` runs the script on each of the five drawn blocks. In the .ci/run of commit
-9d21a3b no rule is violated on any of them:
+``make rules`` runs the script on each of the six drawn blocks. In the .ci/run of commit
+c828057 no rule is violated on any of them:
 
 .. list-table:: Layout rules on the drawn blocks
    :header-rows: 1
@@ -646,6 +679,10 @@ GDS is missing, empty, garbled or truncated, or has no usable top cell.
      - 5 areas, 1 tie, 2.450 um
      - 2 wide shapes on Metal1, 1 edge pair 0.250 um apart (bound 0.22 um)
      - M2.e to M5.e, M1.f to M5.f, TM2.bR
+   * - toplswitch
+     - 5 areas, 1 tie, 2.450 um
+     - 2 wide shapes on Metal1, no pair within 0.44 um
+     - M2.e to M5.e, M1.f to M5.f, TM2.bR
 
 In each block the substrate tie diffusion merges into one shape, which the script counts as one
 tie. The farthest
@@ -656,7 +693,7 @@ neighbours in the converter are not counted, which can only shorten them.
 
 ``make rules-logic`` runs the script on the routed and filled SAR logic of ``make flow``
 (``build/flow/results/ihp-sg13g2/sar_logic/base/6_filled.gds``, top cell ``sar_logic``), and
-``make test`` runs it after ``make rules``. In the .ci/run of commit 9d21a3b it gives the same
+``make test`` runs it after ``make rules``. In the .ci/run of commit c828057 it gives the same
 figures as at commit ee2036e: LU.b checks 834 N+ areas against 9
 substrate ties (continuous strips under the VSS rails, one for each pair of rows), and the
 farthest point of any N+ area lies 1.630 um from a tie, against 20 um. M1.e holds on 459 wide
@@ -670,5 +707,5 @@ from metal and from other fill, more than the 0.22 um and 0.24 um of M1.e to M5.
 on Metal1 to Metal5 are at most 3 um wide, and its TopMetal2 fill is 5 um wide, so none of it
 reaches the width of M1.f to M5.f or TM2.bR either.
 
-Over the five drawn blocks and the routed logic, M1.f to M5.f and TM2.bR have still not met a
+Over the six drawn blocks and the routed logic, M1.f to M5.f and TM2.bR have still not met a
 shape to check, and they stand in signoff/pending.

@@ -36,13 +36,14 @@ ngspice's d_cosim with Verilator.
 
 The table below holds every row that `signoff` judges, with the run and the netlist that each
 figure comes from. The converter, block, model and logic figures come from
-`signoff run signoff/huesar8.toml` in the .ci/run of commit 9d21a3b (SIGNOFF PASS), and the rows
+`signoff run signoff/huesar8.toml` in the .ci/run of commit c828057 (SIGNOFF PASS), and the rows
 of each drawn block alone from `signoff run` of its own configuration in the same .ci/run
-(signoff/cdac.toml, signoff/comparator.toml, signoff/bias.toml, signoff/bpswitch.toml and
-signoff/topswitch.toml, each SIGNOFF PASS). All five analog blocks (cdac, comparator, bias,
-bottom-plate switch and top switch) are drawn. In the Source column, extracted means
-transistors with all five blocks extracted by Magic from their layouts and the kit standard
-cells extracted from the kit's layout, with the core's top level as SPICE; extracted BLOCK
+(signoff/cdac.toml, signoff/comparator.toml, signoff/bias.toml, signoff/bpswitch.toml,
+signoff/topswitch.toml and signoff/toplswitch.toml, each SIGNOFF PASS). Every analog block is
+drawn: the cdac, the comparator, the bias, the bottom-plate switch, the top switch on TOP and
+the top switch on TOPL (toplswitch), which has no PMOS helper. In the Source column, extracted
+means transistors with all six drawn cells extracted by Magic from their layouts and the kit
+standard cells extracted from the kit's layout, with the core's top level as SPICE; extracted BLOCK
 means that block alone; model means the real-number model with parameters simulated at that
 corner on the extracted blocks; and flow means the OpenROAD flow of the SAR logic. The
 comparator noise, and so the SNDR, rest on an estimate from .noise. doc/datasheet.rst
@@ -56,10 +57,10 @@ area.
 | startup_time | 1 us | 0.220 us | 0.329 us | 0.309 us | extracted | startup |
 | startup_conversion | +-2 LSB | -1 | -1 | -1 | extracted | convert |
 | power | 60 uW at tt | 10.48 uW | | | extracted | convert |
-| powerdown | 100 nA at tt | 6.40 nA | | | extracted | powerdown |
+| powerdown | 100 nA at tt | 6.41 nA | | | extracted | powerdown |
 | powerdown_hot (stretch) | 1000 nA at ff_hot | | | 729 nA | extracted | powerdown |
 | offset, 20 samples | +-20 mV at tt | -9.28 to 7.91 mV | | | extracted | offset |
-| dnl | +-0.5 LSB | -0.094 to 0.109 | -0.094 to 0.094 | -0.078 to 0.203 | model | model |
+| dnl | +-0.5 LSB | -0.094 to 0.125 | -0.094 to 0.078 | -0.109 to 0.172 | model | model |
 | missing_codes | 0 | 0 | 0 | 0 | model | model |
 | sndr | 45 dB | 49.0 dB | 48.6 dB | 48.9 dB | model | model |
 | sndr_stretch (stretch) | 47 dB | 49.0 dB | 48.6 dB | 48.9 dB | model | model |
@@ -70,13 +71,14 @@ area.
 | flow_violations | 0 | 0 | | | flow | flow |
 | sampling_settling | +-0.125 LSB | 0.0006 | 0.00006 | -0.047 | extracted | sampling |
 | top_recovery | 120 ns | 10 ns | 103 ns | 4 ns | extracted | sampling |
-| top_droop | +-0.25 LSB | -0.016 | 0.0001 | 0.134 | extracted | sampling |
+| top_droop | +-0.25 LSB | -0.016 | 0.0001 | 0.133 | extracted | sampling |
 | tracking_spread | 20 ns | 2.5 ns | 6.9 ns | 1.9 ns | extracted | sampling |
-| bridge_weight | +-0.3 LSB | 0.011 | -0.013 | 0.041 | extracted | sampling |
+| bridge_weight | +-0.3 LSB | 0.0007 | -0.023 | 0.030 | extracted | sampling |
 | startup_mismatch, 20 samples | 1 us at tt | 0.129 to 0.258 us | | | extracted | startup |
 | top_dip | +-0.05 LSB | -0.013 | -0.012 | -0.016 | extracted | sampling |
 | comparator_gain | 5 | 5.95 | 5.35 | 5.97 | extracted | comparator |
 | comparator_gain_low_supply | 5 at ff_hot, 1.08 V | | | 5.43 | extracted | comparator |
+| trial_dnl_low_supply, codes 15 and 127 | +-0.5 LSB at ff_hot, 1.08 V | | | 0.037, 0.068 | extracted | trialdnl |
 | comparator_delay | 50 ns | 0.54 ns | 0.88 ns | 0.43 ns | extracted | comparator |
 | comparator_decisions | 0 | 0 | 0 | 0 | extracted | comparator |
 | comparator_noise (estimate) | 600 uV | 187 uV | 174 uV | 221 uV | extracted | comparator |
@@ -94,6 +96,9 @@ area.
 | bot_load (bpswitch) | 2 fF | 1.26 fF | | | extracted bpswitch | wiring |
 | topswitch_droop (topswitch) | +-0.25 LSB | 0.0025 | 0.0002 | 0.159 | extracted topswitch | topswitch_droop |
 | top_load (topswitch) | 2 fF | 1.05 fF | | | extracted topswitch | wiring |
+| toplswitch_droop (toplswitch) | +-0.25 LSB | -0.0001 | -0.00002 | -0.0015 | extracted toplswitch | toplswitch_droop |
+| toplswitch_droop_low_supply (toplswitch) | +-0.25 LSB at ff_hot, 1.08 V | | | -0.0015 | extracted toplswitch | toplswitch_droop |
+| topl_load (toplswitch) | 2 fF | 0.80 fF | | | extracted toplswitch | wiring |
 | drc, lvs (each block) | clean, match | clean, match | | | drawn blocks | signoff |
 
 The first twelve rows and agreement, logic_bench, logic_reset, flow_slack and flow_violations
@@ -101,13 +106,17 @@ are the specification's. The others are the project's own rows at the design bud
 converter and its blocks. The top-plate droop, which missed its budget at ff_hot with the first
 design, is met since an attenuation capacitor of six units keeps TOP above 0.137 V while the
 sample is held, which holds the top switch's TOP-side device at a negative gate-source voltage
-(doc/design_notes.rst). The converter's transitions lie 0.2 to 0.4 LSB above the ideal
-ones, so levels just above a transition read one code low. The drawn analog blocks measure
-8162.5 um2 together and the routed SAR logic 101.2 um square (10243.5 um2); the core's top
-level is not drawn yet. `.ci/run` on a clean clone with an empty HOME took 950 s (15.8 min) on
-8 cores at commit 9d21a3b. With huesar10 beside it, the .ci/run of commit 4a8553b took 1662 s
-(27.7 min) and 170 CPU-minutes on 8 cores, and every huesar8 and block figure in its values.csv
-equals that of a `make test` of commit f94ca27, the last commit before huesar10. The design review (doc/design_review.rst) lists each finding with
+(doc/design_notes.rst). In the last decisions TOPL rises to about 1.25 V, above a 1.08 V
+supply, so its switch has no PMOS that would conduct from there toward VCM. trialdnl, which
+drives the core through the converter's own trial sequence and reads TOP's residue at each
+decision, holds the widths of codes 15 and 127 to within 0.07 LSB of one LSB at ff_hot on
+1.08 V, and `make crossings` finds them within -0.027 to +0.068 LSB with typical, slow and fast
+transistors at both ends of the supply and temperature ranges (doc/crossings.rst). The
+converter's transitions lie 0.2 to 0.4 LSB above the ideal ones, so levels just above a
+transition read one code low. The drawn analog blocks measure 8162.5 um2 together and the
+routed SAR logic 101.2 um square (10243.5 um2); the core's top level is not drawn yet. The
+.ci/run of commit c828057 on a clean clone with an empty HOME took 2147 s (35.8 min) and
+223 CPU-minutes on 8 cores, with both converters and every block configuration. The design review (doc/design_review.rst) lists each finding with
 the run that covers it, doc/layout.rst the layout of every block and its extracted wiring,
 doc/sar_logic.rst the logic testbench and flow, doc/crossings.rst the crossing runs, and
 signoff/pending every item that is not met.
@@ -222,11 +231,11 @@ make test       # script tests, layout rules, signoff run on every configuration
 make model      # the model bench at tt
 make logic      # the logic testbench and reset test
 make plots      # redraw the datasheet plots from the last signoff run
-make crossings  # block benches and convert at the crossings, outside CI
+make crossings  # block benches, convert and trialdnl at the crossings, outside CI
 ```
 
 `make build` netlists the cells, builds the d_cosim libraries of the 8-bit and 10-bit logic,
-draws the five analog blocks into build/layout (`make layout`, or `make layout-CELL` for one)
+draws the six analog blocks into build/layout (`make layout`, or `make layout-CELL` for one)
 and runs the OpenROAD flow of the SAR logic into build/flow (`make flow`). `make test` runs the
 tests of the linearity code, the trim arithmetic and the measurement scripts with pytest
 (`make check`), measures the layout rules on every drawn block and on the routed logic
@@ -234,8 +243,8 @@ tests of the linearity code, the trim arithmetic and the measurement scripts wit
 converter, which includes the locked limits signoff/huesar8.limits.toml) and
 signoff/huesar10.toml (the 10-bit converter, with its own limits in
 signoff/huesar10.limits.toml) side by side, and beside them on the configuration of each drawn
-block (signoff/cdac.toml, signoff/comparator.toml, signoff/bias.toml, signoff/bpswitch.toml and
-signoff/topswitch.toml), prints their logs from build/test and then prints signoff/pending.
+block (signoff/cdac.toml, signoff/comparator.toml, signoff/bias.toml, signoff/bpswitch.toml,
+signoff/topswitch.toml and signoff/toplswitch.toml), prints their logs from build/test and then prints signoff/pending.
 .ci/run builds everything from a clean clone and runs `make test`.
 
 ## Ports
@@ -267,7 +276,7 @@ input and power-down rules and every figure.
 | Path | Contents |
 |---|---|
 | cells/ | leaf schematics (xschem) of both converters, and the scripts that write the regular cdac and cdac10 arrays |
-| layout/ | Magic scripts of the five drawn blocks, their shared painting procedures, the EXTBlock marker and the layout rule script |
+| layout/ | Magic scripts of the six drawn blocks, their shared painting procedures, the EXTBlock marker and the layout rule script |
 | spice/ | upper levels: huesar8_core (analog) and huesar8 (with the logic); huesar10_dac (sampling network and split DAC), huesar10_core and huesar10, and the trim code that huesar10's testbenches drive |
 | rtl/ | SAR logic (generic in its width), its 8-bit and 10-bit d_cosim wrappers and the real-number model huesar8_model |
 | model/ | NumPy linearity code, the bridge trim arithmetic, the model's testbench and its description |
