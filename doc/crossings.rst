@@ -98,10 +98,11 @@ Note the following when you read the tables.
 Results
 -------
 
-Every figure below comes from ``make crossings`` on commit c828057, with all six drawn analog
-cells (cdac, comparator, bias, bottom-plate switch, top switch and TOPL switch) extracted from
-their layouts and the kit standard cells extracted from the kit's layout, as in CI. Limits are
-those of the rows in signoff/huesar8.toml and the specification.
+Every figure below comes from ``make crossings`` with the circuits and testbenches of commit
+c828057, with all six drawn analog cells (cdac, comparator, bias, bottom-plate switch, top
+switch and TOPL switch) extracted from their layouts and the kit standard cells extracted from
+the kit's layout, as in CI. Limits are those of the rows in signoff/huesar8.toml and the
+specification.
 
 Block testbenches
 ~~~~~~~~~~~~~~~~~
