@@ -17,7 +17,8 @@ sized from the extracted parasitics of the drawn DAC, which sets the weight of t
 An attenuation capacitor of six units on the MSB-side top plate keeps that plate above about
 0.14 V while the sample is held, so the top switch does not leak into it at 125 C. The
 LSB-side top plate rises above a 1.08 V supply in the last decisions, so its switch has no
-PMOS that would conduct from there. A beta-multiplier reference biases the comparator and starts by itself when EN rises.
+PMOS that would conduct from there. A beta-multiplier reference biases the comparator and
+starts by itself when EN rises.
 
 Where the figures come from
 ---------------------------
@@ -32,8 +33,8 @@ Every figure in this datasheet names its source and its run.
      - Meaning
    * - extracted
      - Transistor-level ngspice simulation of the whole converter or a block, in which all six
-       analog cells (cdac, comparator, bias, bottom-plate switch, top switch and TOPL switch)
-       are their drawn layouts extracted by Magic (capacitance only), and the kit standard cells of the
+       analog cells (cdac, comparator, bias, bottom-plate switch, top switch and TOPL switch) are
+       their drawn layouts extracted by Magic (capacitance only), and the kit standard cells of the
        clock gate and the logic buffers are the kit's layouts, extracted the same way. Only the
        wiring between the blocks is not drawn: the core's top level is a SPICE netlist with one
        wire estimate, 15 fF on the comparator clock.

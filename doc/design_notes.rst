@@ -282,14 +282,14 @@ CI time with every block extracted
    (15.8 minutes) from a clean clone.
 
 Code width read with the gain far from VCM
-   The first trialdnl took TOP's volts per LSB from the MSB and B6 trials, whose residues lie
-   100 to 250 mV from VCM in the conversion of code 15 and up to 146 mV below it in that of
-   code 127. The two conversions then gave 2.19 and 2.30 mV per LSB, so TOP's volts per LSB
-   change with its level, and code 15, whose width is read within 2 mV of VCM, read a DNL of
-   +0.623 LSB against +0.549 LSB with the gain taken near VCM. The gain is now taken from two trials one MSB unit apart that leave
-   TOP within 40 mV of VCM (32 and 16, and 128 and 112), and the two conversions agree at
-   2.295 and 2.294 mV per LSB (``signoff sim`` of trialdnl at ff_hot and 1.08 V, before the TOPL
-   switch was changed).
+   The first trialdnl took TOP's volts per LSB from the MSB and B6 trials, whose residues lie 100
+   to 250 mV from VCM in the conversion of code 15 and up to 146 mV below it in that of code 127.
+   The two conversions then gave 2.19 and 2.30 mV per LSB, so TOP's volts per LSB change with its
+   level, and code 15, whose width is read within 2 mV of VCM, read a DNL of +0.623 LSB against
+   +0.549 LSB with the gain taken near VCM. The gain is now taken from two trials one MSB unit
+   apart that leave TOP within 40 mV of VCM (32 and 16, and 128 and 112), and the two conversions
+   agree at 2.295 and 2.294 mV per LSB (``signoff sim`` of trialdnl at ff_hot and 1.08 V, before
+   the TOPL switch was changed).
 
 SAR logic
 ---------

@@ -1,11 +1,11 @@
 Design review
 =============
 
-The plan of huesar8 was reviewed against its specification before design work started. A second
-set of cases was raised later against the plan and the specification, a third against the
-layout, model and crossing plan, a fourth against the drawn core and the droop fix, and the cases
-T1 to T6 against the plan of huesar10. Case C1 was found in the built converter. Each finding is kept below with its failing case, its severity,
-the fix and the testbench or run that covers it.
+The plan of huesar8 was reviewed against its specification before design work started. A second set
+of cases was raised later against the plan and the specification, a third against the layout, model
+and crossing plan, a fourth against the drawn core and the droop fix, and the cases T1 to T6
+against the plan of huesar10. Case C1 was found in the built converter. Each finding is kept below
+with its failing case, its severity, the fix and the testbench or run that covers it.
 
 The converter, block and model figures come from ``signoff run signoff/huesar8.toml`` in the
 .ci/run of commit c828057, which simulates all six analog cells extracted from their layouts

@@ -3,14 +3,15 @@ Layout of the analog core
 
 Every analog block of huesar8 is drawn: the split DAC (cdac), the comparator, the bias, the
 bottom-plate switch (bpswitch), the top switch on TOP (topswitch) and the top switch on TOPL
-(toplswitch). Each is drawn by one short Magic Tcl script in ``layout/``, from kit devices made
-by the kit's generators (``sg13g2::...``) and plain Magic paint, with the matching that the block needs and no general router. The painting
-procedures that the scripts share (a rectangle, a rectangle centred on a point, a port label
-and a subcell placed on a point) are in ``layout/paint.tcl``. ``make layout`` runs each script
-in a folder of its own, ``build/layout/CELL/``, adds the EXTBlock marks that Magic leaves off its rppd resistor bodies
-(``layout/resistor_marks.py``) and copies the result to ``build/layout/CELL.gds``.
-``make layout-CELL`` draws one block. Each build starts from an empty folder, because Magic
-would otherwise read back the cells of the previous run.
+(toplswitch). Each is drawn by one short Magic Tcl script in ``layout/``, from kit devices made by
+the kit's generators (``sg13g2::...``) and plain Magic paint, with the matching that the block
+needs and no general router. The painting procedures that the scripts share (a rectangle, a
+rectangle centred on a point, a port label and a subcell placed on a point) are in
+``layout/paint.tcl``. ``make layout`` runs each script in a folder of its own,
+``build/layout/CELL/``, adds the EXTBlock marks that Magic leaves off its rppd resistor bodies
+(``layout/resistor_marks.py``) and copies the result to ``build/layout/CELL.gds``. ``make
+layout-CELL`` draws one block. Each build starts from an empty folder, because Magic would
+otherwise read back the cells of the previous run.
 
 ``signoff/huesar8.toml`` gives all six blocks their layout, so every converter bench, the model
 bench and the planted faults simulate them as ``signoff`` extracts them (capacitance only). The
@@ -88,12 +89,12 @@ PASS: the kit's decks found no DRC error, and LVS matched every block to its sch
    :alt: TOPL switch layout, the top switch without the PMOS helper
 
 The pictures are made by ``make plots`` (``doc/plots.py``) from the layouts of the .ci/run of
-commit c828057. The cdac picture shows Activ in grey (the substrate tie ring along the edge), Metal3
-in blue, Metal4 in green, Metal5 as orange outlines, MIM in red and TopMetal1 in purple. The
-small green squares along its edge are the Metal4 pads of the tie ring's via stacks. The other
-five show NWell in khaki, Activ in green, GatPoly in red, the rppd resistor bodies in pink,
-Metal1 in blue, Metal2 in orange, Metal3 in purple and Metal4 in teal. Metal5 and the layers
-above it are left out of those five, so the VREF bus of the bpswitch does not show.
+commit c828057. The cdac picture shows Activ in grey (the substrate tie ring along the edge),
+Metal3 in blue, Metal4 in green, Metal5 as orange outlines, MIM in red and TopMetal1 in purple. The
+small green squares along its edge are the Metal4 pads of the tie ring's via stacks. The other five
+show NWell in khaki, Activ in green, GatPoly in red, the rppd resistor bodies in pink, Metal1 in
+blue, Metal2 in orange, Metal3 in purple and Metal4 in teal. Metal5 and the layers above it are
+left out of those five, so the VREF bus of the bpswitch does not show.
 
 Split DAC
 ---------
@@ -285,12 +286,12 @@ c828057.
      - 0.6881
      - 0.6866
 
-The gain is 0.69, against 0.93 before Catt: the six Catt units and CpM divide every step on
-TOP alike. With the top switches and the bottom-plate switches in place, the sampling bench
-gives a 16-code boundary DNL of +0.0007 LSB at tt, -0.023 LSB at ss_cold and +0.030 LSB at
-ff_hot (row ``bridge_weight`` of ``signoff run signoff/huesar8.toml`` in the .ci/run of commit
-c828057). The MIM units move by up to 10% over the corners while CpL and Cx do not, which is why the
-boundary DNL moves by about 0.05 LSB from ss_cold to ff_hot.
+The gain is 0.69, against 0.93 before Catt: the six Catt units and CpM divide every step on TOP
+alike. With the top switches and the bottom-plate switches in place, the sampling bench gives a
+16-code boundary DNL of +0.0007 LSB at tt, -0.023 LSB at ss_cold and +0.030 LSB at ff_hot (row
+``bridge_weight`` of ``signoff run signoff/huesar8.toml`` in the .ci/run of commit c828057). The
+MIM units move by up to 10% over the corners while CpL and Cx do not, which is why the boundary DNL
+moves by about 0.05 LSB from ss_cold to ff_hot.
 
 Rebuilding and checking
 ~~~~~~~~~~~~~~~~~~~~~~~

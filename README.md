@@ -101,25 +101,25 @@ area.
 | topl_load (toplswitch) | 2 fF | 0.80 fF | | | extracted toplswitch | wiring |
 | drc, lvs (each block) | clean, match | clean, match | | | drawn blocks | signoff |
 
-The first twelve rows and agreement, logic_bench, logic_reset, flow_slack and flow_violations
-are the specification's. The others are the project's own rows at the design budgets of the
-converter and its blocks. The top-plate droop, which missed its budget at ff_hot with the first
-design, is met since an attenuation capacitor of six units keeps TOP above 0.137 V while the
-sample is held, which holds the top switch's TOP-side device at a negative gate-source voltage
-(doc/design_notes.rst). In the last decisions TOPL rises to about 1.25 V, above a 1.08 V
-supply, so its switch has no PMOS that would conduct from there toward VCM. trialdnl, which
-drives the core through the converter's own trial sequence and reads TOP's residue at each
-decision, holds the widths of codes 15 and 127 to within 0.07 LSB of one LSB at ff_hot on
-1.08 V, and `make crossings` finds them within -0.027 to +0.068 LSB with typical, slow and fast
-transistors at both ends of the supply and temperature ranges (doc/crossings.rst). The
-converter's transitions lie 0.2 to 0.4 LSB above the ideal ones, so levels just above a
-transition read one code low. The drawn analog blocks measure 8162.5 um2 together and the
-routed SAR logic 101.2 um square (10243.5 um2); the core's top level is not drawn yet. The
-.ci/run of commit c828057 on a clean clone with an empty HOME took 2147 s (35.8 min) and
-223 CPU-minutes on 8 cores, with both converters and every block configuration. The design review (doc/design_review.rst) lists each finding with
-the run that covers it, doc/layout.rst the layout of every block and its extracted wiring,
-doc/sar_logic.rst the logic testbench and flow, doc/crossings.rst the crossing runs, and
-signoff/pending every item that is not met.
+The first twelve rows and agreement, logic_bench, logic_reset, flow_slack and flow_violations are
+the specification's. The others are the project's own rows at the design budgets of the converter
+and its blocks. The top-plate droop, which missed its budget at ff_hot with the first design, is
+met since an attenuation capacitor of six units keeps TOP above 0.137 V while the sample is held,
+which holds the top switch's TOP-side device at a negative gate-source voltage
+(doc/design_notes.rst). In the last decisions TOPL rises to about 1.25 V, above a 1.08 V supply, so
+its switch has no PMOS that would conduct from there toward VCM. trialdnl, which drives the core
+through the converter's own trial sequence and reads TOP's residue at each decision, holds the
+widths of codes 15 and 127 to within 0.07 LSB of one LSB at ff_hot on 1.08 V, and `make crossings`
+finds them within -0.027 to +0.068 LSB with typical, slow and fast transistors at both ends of the
+supply and temperature ranges (doc/crossings.rst). The converter's transitions lie 0.2 to 0.4 LSB
+above the ideal ones, so levels just above a transition read one code low. The drawn analog blocks
+measure 8162.5 um2 together and the routed SAR logic 101.2 um square (10243.5 um2); the core's top
+level is not drawn yet. The .ci/run of commit c828057 on a clean clone with an empty HOME took 2147
+s (35.8 min) and 223 CPU-minutes on 8 cores, with both converters and every block configuration.
+The design review (doc/design_review.rst) lists each finding with the run that covers it,
+doc/layout.rst the layout of every block and its extracted wiring, doc/sar_logic.rst the logic
+testbench and flow, doc/crossings.rst the crossing runs, and signoff/pending every item that is not
+met.
 
 ## huesar10
 
@@ -234,18 +234,18 @@ make plots      # redraw the datasheet plots from the last signoff run
 make crossings  # block benches, convert and trialdnl at the crossings, outside CI
 ```
 
-`make build` netlists the cells, builds the d_cosim libraries of the 8-bit and 10-bit logic,
-draws the six analog blocks into build/layout (`make layout`, or `make layout-CELL` for one)
-and runs the OpenROAD flow of the SAR logic into build/flow (`make flow`). `make test` runs the
-tests of the linearity code, the trim arithmetic and the measurement scripts with pytest
-(`make check`), measures the layout rules on every drawn block and on the routed logic
-(`make rules`, `make rules-logic`), runs `signoff run` on signoff/huesar8.toml (the whole
-converter, which includes the locked limits signoff/huesar8.limits.toml) and
-signoff/huesar10.toml (the 10-bit converter, with its own limits in
-signoff/huesar10.limits.toml) side by side, and beside them on the configuration of each drawn
-block (signoff/cdac.toml, signoff/comparator.toml, signoff/bias.toml, signoff/bpswitch.toml,
-signoff/topswitch.toml and signoff/toplswitch.toml), prints their logs from build/test and then prints signoff/pending.
-.ci/run builds everything from a clean clone and runs `make test`.
+`make build` netlists the cells, builds the d_cosim libraries of the 8-bit and 10-bit logic, draws
+the six analog blocks into build/layout (`make layout`, or `make layout-CELL` for one) and runs the
+OpenROAD flow of the SAR logic into build/flow (`make flow`). `make test` runs the tests of the
+linearity code, the trim arithmetic and the measurement scripts with pytest (`make check`),
+measures the layout rules on every drawn block and on the routed logic (`make rules`, `make
+rules-logic`), runs `signoff run` on signoff/huesar8.toml (the whole converter, which includes the
+locked limits signoff/huesar8.limits.toml) and signoff/huesar10.toml (the 10-bit converter, with
+its own limits in signoff/huesar10.limits.toml) side by side, and beside them on the configuration
+of each drawn block (signoff/cdac.toml, signoff/comparator.toml, signoff/bias.toml,
+signoff/bpswitch.toml, signoff/topswitch.toml and signoff/toplswitch.toml), prints their logs from
+build/test and then prints signoff/pending. .ci/run builds everything from a clean clone and runs
+`make test`.
 
 ## Ports
 
