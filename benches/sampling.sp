@@ -134,14 +134,14 @@ let top_low = v(top)[3200]
 let droop = (v(top)[11200] - v(top)[3200])*to_input/lsb
 echo "TOP during the droop window $&top_low V"
 
-* longest hold at that level before the droop reaches its 0.25 LSB budget, from the 4 us rate
+* hold at that level before the droop of this network, which has no comparator on TOP, reaches
+* 0.25 LSB, from the 4 us rate
 let rate = abs(droop)/4
 let hold_limit = 1000
 if rate > 0.25e-3
   let hold_limit = 0.25/rate
 end
-let clock_low = 8/hold_limit
-echo "droop rate $&rate LSB/us, so eight decisions fit the budget down to a $&clock_low MHz clock"
+echo "droop rate $&rate LSB/us without the comparator"
 
 * recovery of TOP from about VCM + 0.45 V
 let start = v(top)[14498]

@@ -177,7 +177,8 @@ Block testbenches
      - 0.099
      - 0.0002
      - 0.111
-   * - hold_limit_us (sampling), hold before the droop reaches 0.25 LSB
+   * - hold_limit_us (sampling), hold before the droop of the sampling network, without the
+       comparator, reaches 0.25 LSB
      -
      - over 1000
      - 10.10

@@ -412,7 +412,8 @@ Sampling network
 ~~~~~~~~~~~~~~~~
 
 These figures come from one testbench of the bottom-plate switches, the top switches and the
-cdac, all extracted, driven through 1 kOhm. The limits are the design budgets of the converter.
+cdac, all extracted, driven through 1 kOhm, without the comparator on TOP. The limits are the
+design budgets of the converter.
 
 .. list-table::
    :header-rows: 1
@@ -436,17 +437,12 @@ cdac, all extracted, driven through 1 kOhm. The limits are the design budgets of
      - 6.9 ns
      - 1.9 ns
      - extracted
-   * - Top-plate droop over eight decisions at 2 MHz, TOP at its lowest (0.138 V)
+   * - Top-plate droop over eight decisions at 2 MHz, TOP at its lowest (0.138 V), sampling
+       network without the comparator
      - +-0.25 LSB
      - -0.016 LSB
      - 0.0001 LSB
      - 0.133 LSB
-     - extracted
-   * - Longest hold of a sample before the droop reaches 0.25 LSB
-     - 4 us or more
-     - 62.2 us
-     - over 1000 us
-     - 7.55 us
      - extracted
    * - Recovery time constant of TOP from VCM + 0.45 V
      - 120 ns
@@ -479,11 +475,9 @@ Clock and hold time
 The sample is held on TOP from F1 until bit 0 is decided, eight clock cycles later (4 us at
 2 MHz). The droop over that time is largest at ff_hot, where the top switch leaks most, and
 it grows in proportion to the hold time. The sampling testbench measures it over 4 us with TOP
-at its lowest level (after a 0.9 V sample), and the droop reaches its 0.25 LSB budget after
-7.55 us at ff_hot. So at 125 C the clock may run as slow as 1.06 MHz (eight cycles in 7.55 us),
-or a 2 MHz clock may stop for at most about 3.5 us in a conversion. At tt the limit is 62.2 us
-(0.13 MHz), and at ss_cold the droop does not reach the budget within 1000 us. Use the 2 MHz
-clock of the specification; these limits are margins, not operating points.
+at its lowest level (after a 0.9 V sample), without the comparator, whose input adds to the
+droop at ff_hot. Use the 2 MHz clock of the specification, and do not stop it during a
+conversion: no longer hold than the 4 us of a conversion at 2 MHz has been measured.
 
 Logic
 ~~~~~
@@ -608,8 +602,8 @@ Known limitations
 - Hold VIN within 0.1 V of its sampled value from F1 until R2, as described under Input. A fall
   of 0.8 V in that window moved the held sample by -1.22 LSB at ff_hot and -0.012 LSB at tt in
   the inputstep testbench.
-- At 125 C the sample may be held for at most 7.55 us (clock and hold time), so the clock must
-  not run below 1.06 MHz there.
+- The droop is measured only over the 4 us hold of a conversion at 2 MHz, and on the sampling
+  network without the comparator on TOP (clock and hold time). Run the clock at 2 MHz.
 - The comparator noise is an estimate from .noise, because ngspice has no periodic noise
   analysis. The SNDR figures rest on it.
 - The routed SAR logic carries the PDK's fill up to its edge, so anything placed against it

@@ -191,9 +191,9 @@ Droop at ff_hot, fourth attempt
    With every block drawn and extracted, the sampling bench gives a droop of 0.134 LSB at
    ff_hot, 0.0001 LSB at ss_cold and -0.016 LSB at tt, with TOP at 0.138 V in the droop window,
    a recovery of 103 ns at ss_cold and a tracking spread of 6.9 ns there (``signoff run
-   signoff/huesar8.toml`` in the .ci/run of commit 9d21a3b). At ff_hot the droop would reach
-   its budget after 7.48 us of hold, so the clock may run down to 1.07 MHz there. The top
-   switch's own row, which starts a fixed capacitor at 0.137 V, reads 0.159 LSB at ff_hot.
+   signoff/huesar8.toml`` in the .ci/run of commit 9d21a3b). The sampling bench has no
+   comparator on TOP. The top switch's own row, which starts a fixed capacitor at 0.137 V,
+   reads 0.159 LSB at ff_hot.
 
 Power-down current at ff_hot
    The powerdown testbench read 1032 nA at ff_hot against the 1 uA stretch limit. A transient of

@@ -60,12 +60,11 @@ Findings of the plan review
        at 0.67 to 0.81 LSB, so the fourth attempt (D1) added Catt, six units from TOP to VSS
        that hold TOP above 0.137 V, and widened the stack to 1.2 um on the TOP side and 1.8 um
        on the VCM side for the recovery (design notes).
-     - sampling, on the extracted switches and cdac: recovery_ns 10 (tt), 103 (ss_cold), 4
-       (ff_hot) against 120. Droop over eight decisions -0.016 (tt), 0.0001 (ss_cold) and
-       0.133 LSB (ff_hot) against 0.25, with TOP at 0.138 V in the droop window (0.799 LSB at
-       ff_hot before Catt). The droop reaches 0.25 LSB after 7.55 us at ff_hot, so the clock
-       may run down to 1.06 MHz there. The top switch's own row, on the extracted switch alone
-       from 0.137 V, reads 0.159 LSB at ff_hot (D2).
+     - sampling, on the extracted switches and cdac without the comparator: recovery_ns 10
+       (tt), 103 (ss_cold), 4 (ff_hot) against 120. Droop over eight decisions -0.016 (tt),
+       0.0001 (ss_cold) and 0.133 LSB (ff_hot) against 0.25, with TOP at 0.138 V in the droop
+       window (0.799 LSB at ff_hot before Catt). The top switch's own row, on the extracted
+       switch alone from 0.137 V, reads 0.159 LSB at ff_hot (D2).
    * - R5
      - The tracking delay of the transmission gate grows at mid-range, which distorts a sine
        by about 1.7 LSB at ss_cold.
