@@ -134,15 +134,6 @@ let top_low = v(top)[3200]
 let droop = (v(top)[11200] - v(top)[3200])*to_input/lsb
 echo "TOP during the droop window $&top_low V"
 
-* hold at that level before the droop of this network, which has no comparator on TOP, reaches
-* 0.25 LSB, from the 4 us rate
-let rate = abs(droop)/4
-let hold_limit = 1000
-if rate > 0.25e-3
-  let hold_limit = 0.25/rate
-end
-echo "droop rate $&rate LSB/us without the comparator"
-
 * recovery of TOP from about VCM + 0.45 V
 let start = v(top)[14498]
 let threshold = vcm_ideal + (start - vcm_ideal)/exp(1)
@@ -169,7 +160,6 @@ print delays
 echo "settle_lsb = $&settle"
 echo "recovery_ns = $&recovery"
 echo "droop_lsb = $&droop"
-echo "hold_limit_us = $&hold_limit"
 echo "track_spread_ns = $&spread"
 echo "boundary_dnl_lsb = $&dnl"
 echo "dip_lsb = $dip_value"

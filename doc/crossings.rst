@@ -177,13 +177,6 @@ Block testbenches
      - 0.099
      - 0.0002
      - 0.111
-   * - hold_limit_us (sampling), hold before the droop of the sampling network, without the
-       comparator, reaches 0.25 LSB
-     -
-     - over 1000
-     - 10.10
-     - over 1000
-     - 8.98
    * - track_spread_ns (sampling)
      - 20 ns
      - 6.88
